@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Bandpass centre and Q from an AC sweep, THD from a transient, for the aurtune benches."""
+import argparse
+import sys
+
+import numpy as np
+
+TARGET_HZ = 2.00e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """Numeric columns of an ngspice wrdata file; any missing or unparsed line is an error."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                if not line.strip():
+                    continue
+                try:
+                    values = [float(field) for field in line.split()]
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: not a number row: {line.strip()[:60]}")
+                if len(values) < count:
+                    raise MeasureError(f"{path}:{number}: {len(values)} columns, need {count}")
+                rows.append(values[:count])
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(rows) < 8:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return data
+
+
+def bandpass_centre(freq, response):
+    """Centre frequency and Q of a bandpass response (complex or magnitude).
+
+    The peak is refined on a parabola in log frequency and Q comes from the -3 dB points.
+    A response must fall 12 dB from its peak at both ends of the sweep, rising about one decade a decade
+    at the low end and falling at the high end, or it is not a bandpass.
+    """
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if freq.ndim != 1 or freq.shape != magnitude.shape or len(freq) < 8:
+        raise MeasureError("frequency and response must be equal-length vectors")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    peak_index = int(np.argmax(magnitude))
+    peak = magnitude[peak_index]
+    if peak <= 0:
+        raise MeasureError("response is zero")
+    if peak_index in (0, len(freq) - 1):
+        raise MeasureError("peak at the edge of the sweep: not a bandpass")
+    if magnitude[0] > peak / 4 or magnitude[-1] > peak / 4:
+        raise MeasureError("response does not fall 12 dB on both sides: not a bandpass")
+    low_slope = _slope(freq[:3], magnitude[:3])
+    high_slope = _slope(freq[-3:], magnitude[-3:])
+    if not (0.5 < low_slope < 1.5 and high_slope < -0.5):
+        raise MeasureError(f"end slopes {low_slope:.2f} and {high_slope:.2f} decades a decade: not a bandpass")
+
+    # parabolic peak in log frequency
+    logf = np.log(freq[peak_index - 1:peak_index + 2])
+    logm = np.log(magnitude[peak_index - 1:peak_index + 2])
+    curvature = logm[0] - 2 * logm[1] + logm[2]
+    if curvature < 0:
+        step = logf[1] - logf[0]
+        offset = 0.5 * (logm[0] - logm[2]) / curvature * step
+        centre = float(np.exp(logf[1] + offset))
+    else:
+        centre = float(freq[peak_index])
+
+    half_power = peak / np.sqrt(2)
+    lower = _crossing(freq[:peak_index + 1][::-1], magnitude[:peak_index + 1][::-1], half_power)
+    upper = _crossing(freq[peak_index:], magnitude[peak_index:], half_power)
+    quality = float(np.sqrt(lower * upper) / (upper - lower))
+    return centre, quality
+
+
+def _slope(freq, magnitude):
+    return float(np.polyfit(np.log10(freq), np.log10(np.maximum(magnitude, 1e-300)), 1)[0])
+
+
+def _crossing(freq, magnitude, level):
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0:
+        raise MeasureError("no -3 dB point")
+    index = below[0]
+    f0, f1 = np.log(freq[index - 1]), np.log(freq[index])
+    m0, m1 = magnitude[index - 1], magnitude[index]
+    return float(np.exp(f0 + (level - m0) / (m1 - m0) * (f1 - f0)))
+
+
+def error_pct(centre, target=TARGET_HZ):
+    return 100.0 * (centre - target) / target
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=abs)
+
+
+def thd_pct(time, signal, fundamental, harmonics=9):
+    """THD of the last whole periods of a transient, resampled evenly before the FFT."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    period = 1.0 / fundamental
+    periods = int((time[-1] - time[0]) / period)
+    if periods < 2 or len(time) < 64:
+        raise MeasureError("record shorter than two periods")
+    periods = min(periods, 8)
+    points = 64 * harmonics * periods
+    start = time[-1] - periods * period
+    even = np.linspace(start, time[-1], points, endpoint=False)
+    samples = np.interp(even, time, signal)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) / points
+    base = spectrum[periods]
+    if base <= 0:
+        raise MeasureError("no fundamental")
+    overtones = spectrum[[periods * order for order in range(2, harmonics + 1)]]
+    return float(100.0 * np.sqrt(np.sum(overtones ** 2)) / base)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    centre = sub.add_parser("centre", help="wrdata of frequency, real, imaginary")
+    centre.add_argument("path")
+    centre.add_argument("--prefix", default="")
+    distortion = sub.add_parser("thd", help="wrdata of time, signal")
+    distortion.add_argument("path")
+    distortion.add_argument("--fundamental", type=float, required=True)
+    distortion.add_argument("--name", default="thd_pct")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "centre":
+            data = read_columns(args.path, 3)
+            fo, quality = bandpass_centre(data[:, 0], data[:, 1] + 1j * data[:, 2])
+            print(f"{args.prefix}fo_mhz = {fo / 1e6:.6f}")
+            print(f"{args.prefix}fo_error_pct = {error_pct(fo):.4f}")
+            print(f"{args.prefix}q = {quality:.4f}")
+        else:
+            data = read_columns(args.path, 2)
+            print(f"{args.name} = {thd_pct(data[:, 0], data[:, 1], args.fundamental):.4f}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
