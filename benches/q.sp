@@ -1,0 +1,14 @@
+aurtune bandpass Q at one code, default bandwidth
+.param code=64 bw0=1 bw1=0
+.include $ROOT/benches/runmode.spice
+
+Xpd iin 0 photodiode average=0
+
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+ac dec 60 100k 100meg
+wrdata ac.txt i(v.xbp.vsense)
+.endc
+.end

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Whole aurtune circuit: calibration transient with the logic acting, then AC at the final code."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import benchrun
+import measure
+from benchrun import COSIM, BenchError
+
+RELEASE_US = 2.0
+STOP_US = 24.0
+POWER_FROM_US = 22.0
+AVERAGES_UA = [-2.0, 0.0, 2.0]
+CODE_BITS = [f"code{bit}" for bit in range(7)]
+
+
+def transient_deck(settings):
+    vdd, vddd = settings["vdd"], settings["vddd"]
+    to_logic = "[bw1 bw0 sign rst_n clk]"
+    from_logic = "[done cal strobe az tone half bwo1 bwo0 " + " ".join(reversed(CODE_BITS)) + "]"
+    digital = lambda pins: "[" + " ".join("d" + pin for pin in pins.strip("[]").split()) + "]"
+    outputs = from_logic.strip("[]").split()
+    drivers = "\n".join(f"Rdrive_{pin} {pin}_drv {pin} 1k" for pin in outputs if pin != "half")
+    return benchrun.preamble(settings, "aurtune whole circuit, calibration and run mode") + f"""
+Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bwo0 bwo1 tone az strobe cal sign vdda vddd 0 core
+
+* supplies and the reference current ramp in 1 us
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Vddd vddd 0 pwl(0 0 1u {vddd})
+Iref 0 iref pwl(0 0 1u 10u)
+Rref iref 0 10meg
+
+* pins
+Xlp lp 0 outload
+Xbp bp 0 outload
+Xhp hp 0 outload
+
+* photodiode: +2 uA average carrying the 0.5 uA supervisory tone
+Xpd iin 0 photodiode average=2u
+Itone iin 0 sin(0 0.5u 2meg)
+
+* clock, reset and bandwidth through 50 Ohm with 200 ps edges
+Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 62.3n 125n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.0002}u {vddd})
+Rrst rst_src rst_n 50
+Vbw0 bw0_src 0 {vddd}
+Rbw0 bw0_src bw0 50
+Vbw1 bw1_src 0 0
+Rbw1 bw1_src bw1 50
+Cpins clk 0 5f
+Crst rst_n 0 5f
+
+* logic through d_cosim, driving the core through 1 kOhm as a small gate would
+Ain {to_logic} {digital(to_logic)} tologic
+.model tologic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
+Alogic {digital(to_logic)} {digital(from_logic)} calctrl
+.model calctrl d_cosim simulation="{COSIM}"
+Aout {digital(from_logic)} [{' '.join(pin + '_drv' if pin != 'half' else 'half' for pin in outputs)}] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
+{drivers}
+Rhalf half 0 1meg
+
+.options method=gear
+.control
+set num_threads=1
+save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp
+tran 5n {STOP_US}u
+meas tran done_at when v(done)={vddd / 2} rise=1
+let cal_time = (done_at - {RELEASE_US}e-6) * 1e6
+echo "cal_time_us = $&cal_time"
+meas tran idda avg vdda#branch from={POWER_FROM_US}u to={STOP_US}u
+meas tran iddd avg vddd#branch from={POWER_FROM_US}u to={STOP_US}u
+let power = -(idda * {vdd} + iddd * {vddd}) * 1e3
+echo "power_mw = $&power"
+""" + "\n".join(f"meas tran level{bit} find v(code{bit}) at={STOP_US}u\necho \"level{bit} = $&level{bit}\""
+                 for bit in range(7)) + """
+.endc
+.end
+"""
+
+
+def main():
+    settings = benchrun.corner()
+    if not COSIM.is_file():
+        raise BenchError(f"no {COSIM}: build the logic model with make")
+    folder = settings["dir"]
+
+    values = benchrun.figures(benchrun.run_ngspice(transient_deck(settings), folder, "transient"))
+    for name in ["cal_time_us", "power_mw"] + [f"level{bit}" for bit in range(7)]:
+        if name not in values:
+            raise BenchError(f"transient printed no {name}")
+    levels = [values[f"level{bit}"] for bit in range(7)]
+    for level in levels:
+        if settings["vddd"] * 0.2 < level < settings["vddd"] * 0.8:
+            raise BenchError(f"code bit at {level:.3f} V, neither 0 nor 1")
+    code = sum(1 << bit for bit, level in enumerate(levels) if level > settings["vddd"] / 2)
+
+    errors = []
+    for average in AVERAGES_UA:
+        run_folder = folder / f"ac_{average:+.0f}ua".replace("+", "p").replace("-", "m")
+        fo, quality = benchrun.bandpass(settings, code, average, run_folder)
+        errors.append(measure.error_pct(fo))
+        label = f"{average:+.0f}".replace("+", "p").replace("-", "m")
+        print(f"fo_error_{label}ua_pct = {errors[-1]:.4f}")
+        print(f"q_{label}ua = {quality:.4f}")
+
+    print(f"code = {code}")
+    print(f"cal_time_us = {values['cal_time_us']:.4f}")
+    print(f"power_mw = {values['power_mw']:.4f}")
+    print(f"fo_error_pct = {measure.worst_signed(errors):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        benchrun.fail(str(error))

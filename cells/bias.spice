@@ -1,0 +1,79 @@
+* bias: 1.4 V references, cascode gates and current sinks from IREF
+* Every branch hangs off the IREF diode or a resistor string, and nothing is self-biased, so there is no start-up circuit.
+
+.subckt bias iref vref vdump vload vcn vcp ib_dac ib_in ib_c5 ib_tone ib_det vdda vss
+
+* reference diode
+XMref iref iref vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 1 uA/um, about 0.8 V on the pin
+
+* nmos cascode gate
+XMnstack ncascode pbias vdda vdda sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 2.5 uA
+XMncas2 ncascode ncascode nstack vss sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; sink cascode density
+XMncas1 nstack nstack vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; sink density
+
+* pmos reference, the lower diode gives vcp
+XMpsource vcp iref vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
+XMpref pbias pbias vdda vdda sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 0.5 uA/um
+XMpref2 vcp vcp pbias vdda sg13_hv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; vcp about vdda-2.2 V at tt
+
+* current sinks, cascoded
+XMsdac dac_source iref vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 10 uA
+XMcdac ib_dac ncascode dac_source vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsin in_source iref vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 10 uA
+XMcin ib_in ncascode in_source vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsc5 c5_source iref vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 20 uA
+XMcc5 ib_c5 ncascode c5_source vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMstone tone_source iref vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5 uA
+XMctone ib_tone ncascode tone_source vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMsdet det_source iref vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 10 uA
+XMcdet ib_det ncascode det_source vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* follower gate string
+* The replica diode sits between the resistors so the followers' VGS cancels and their outputs land on the tap.
+* The tap is a fraction of vdda less part of a VGS (1.41 V at tt, 1.19 V at ss_cold, 1.64 V at ff_hot),
+* which keeps the headroom above and below the cells balanced at 3.0 V.
+XRga vdda follower_gate vss rhigh w=0.5u l=180u
+XMfrep follower_gate follower_gate ref_tap vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as the followers
+XRgb ref_tap vss vss rhigh w=0.5u l=290u
+XCfgate follower_gate vss cap_cmim w=26u l=26u ; 1 pF, keeps the three outputs apart at 2 MHz
+
+* npn collector cascode gate string
+* vcn sits one replica VGS above a tap at 1.95 V, so the npn collectors in the cells stay 0.4 to 0.6 V above X
+* and their VCE stays below 0.9 V at every corner.
+XRna vdda vcn vss rhigh w=0.5u l=70u
+XMnrep vcn vcn cascode_tap vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as XMcas in cccii
+XRnb cascode_tap vss vss rhigh w=0.5u l=390u
+XCvcn vcn vss cap_cmim w=26u l=26u ; 1 pF against collector swing on six gates
+
+* vref follower
+* Each output is a super source follower. The 0.1 pF Miller capacitor sets the loop bandwidth and keeps the
+* output below 1 kOhm at 2 MHz with up to 1 pF of load.
+XMrsource ref_drive pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 uA
+XMrfollow ref_drive follower_gate vref vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrpush vref ref_drive vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 6 uA idle
+XMrsink vref iref vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 8 uA, sinks up to 6 uA
+XCref ref_drive vref cap_cmim w=8u l=8u
+
+* vdump follower
+XMdsource dump_drive pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdfollow dump_drive follower_gate vdump vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdpush vdump dump_drive vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMdsink vdump iref vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XCdump dump_drive vdump cap_cmim w=8u l=8u
+
+* vload follower
+XMlsource load_drive pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlfollow load_drive follower_gate vload vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMlpush vload load_drive vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMlsink vload iref vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XCload load_drive vload cap_cmim w=8u l=8u
+
+* wire loads, estimated
+Cw_iref iref vss 10f
+Cw_pbias pbias vss 10f
+Cw_ncascode ncascode vss 10f
+Cw_vref vref vss 20f
+Cw_vdump vdump vss 10f
+Cw_vload vload vss 10f
+
+.ends bias

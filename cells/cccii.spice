@@ -1,0 +1,53 @@
+* CCCII+ cell, npn13G2 and weak-inversion PMOS translinear loop
+
+.subckt cccii y x z io vcn vcp vdda vss
+
+* io diode and bias copies
+XMio io io vdda vdda sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; L=2 for copy accuracy, VSG 1.25 V at 40 uA ss_cold
+XMbase base io vdda vdda sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; same as XMio
+XMstack ncascode io vdda vdda sg13_hv_pmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; same as XMio
+
+* sink reference and nmos cascode gate
+XMsink sink sink vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; wide so the y sink keeps 0.3 V at 20 uA, ss_cold
+XMncb ncascode ncascode sink vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; replica of XMbotcas
+
+* pmos cascode gate, quarter-size replica of XMtop and XMtopcas
+* The gate tracks Io, so the output mirror drain sits at the diode's own VSD from 0.25 to 40 uA.
+* A fixed vcp from bias costs about 2% of alpha at the ends of that range, so vcp is not used here.
+XMrep1 replica replica vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; XMtop/4
+XMrep2 pcascode pcascode replica vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; XMtopcas/4
+XMrepsink pcascode sink vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; Io/4
+
+* y side of the loop
+* Self-heating is off on every npn13G2: at 20 uA and 0.8 V it is below 0.2 K, and its limiter
+* returns NaN at zero current, which stops the operating point.
+XQ1 base base y vss npn13G2 Nx=1 selft=0
+XM2 gate gate y y sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; gm/ID 20 at 2 uA per the hv PMOS table, well on source
+XMysink gate sink vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches XMsink
+
+* x side of the loop, collector behind a ground-referred cascode
+XQ3 collector base x vss npn13G2 Nx=1 selft=0
+XMcas pmirror vcn collector vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small junction on the collector node
+XM4 nmirror gate x x sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matches XM2
+
+* top mirror to z
+XMtop pmirror pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 13 at 2 uA for delay, VSG 1.06 V at 20 uA ss_cold
+XMtopout pout pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMtop
+XMtopcas z pcascode pout vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMtop
+
+* bottom mirror to z
+XMbot nmirror nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short for delay, keeps XM4 saturated at 20 uA
+XMbotout nout nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMbot
+XMbotcas z ncascode nout vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMbot
+
+* wire loads, estimated
+Cw_base base vss 3f
+Cw_gate gate vss 3f
+Cw_pmirror pmirror vss 3f
+Cw_nmirror nmirror vss 3f
+Cw_collector collector vss 2f
+Cw_x x vss 5f
+Cw_y y vss 5f
+Cw_z z vss 5f
+
+.ends cccii
