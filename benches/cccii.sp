@@ -29,7 +29,7 @@ Vhold xmeter xhold 0
 Ez zbuf 0 vref 0 1
 Vz z zbuf dc 0 ac 0
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ aurtune dac bench: code law, carry, half step, output ratios, settling
 .param vdd=3.3
 .param codea=60 codeb=60 half=0 bw=1 vpin=2.4 tstep=200n
 .func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
-.options method=gear
+.options method=gear reltol=1e-4
 
 Vvdda vdda 0 {vdd}
 

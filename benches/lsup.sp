@@ -5,7 +5,7 @@ aurtune lsup and dshift bench: delays at the running corner
 .include ../cells/dshift.spice
 
 .param vdd=3.3 vddd=1.2
-.options method=gear
+.options method=gear reltol=1e-4
 
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vddd}

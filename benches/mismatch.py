@@ -67,7 +67,8 @@ def deck(settings, control):
 Istair 0 xcore.rcal pwl({staircase()})
 Iprobe 0 xcore.n1 dc 0 ac 1
 
-.options method=gear
+* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,7 +6,8 @@ aurtune bandpass step response at the highest Q setting
 Xpd iin 0 photodiode average=0
 Istep iin 0 pwl(0 0 1u 0 1.002u 1u)
 
-.options method=gear
+* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 save i(v.xbp.vsense)

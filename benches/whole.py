@@ -63,7 +63,8 @@ Aout {digital(from_logic)} [{' '.join(pin + '_drv' if pin != 'half' else 'half' 
 {drivers}
 Rhalf half 0 1meg
 
-.options method=gear
+* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp

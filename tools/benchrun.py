@@ -95,7 +95,8 @@ def bandpass(settings, code, average_ua, folder):
 .include $ROOT/benches/runmode.spice
 Xpd iin 0 photodiode average={average_ua}u
 
-.options method=gear
+* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
+.options method=gear rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
