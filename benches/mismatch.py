@@ -21,7 +21,7 @@ HARMONICS = 15
 COARSE = list(range(0, 128, 8)) + [127]
 CLOCK_NS = 125.0
 SETTLE_NS = 2000.0
-STAIRCASE_UV = [30.0 * (step - 6) + 15.0 for step in range(12)]
+STAIRCASE_UV = [50.0 * (step - 8) + 25.0 for step in range(16)]
 
 
 def calibration_state(settings, code):
@@ -107,28 +107,42 @@ def sweep(settings, codes, folder):
 
 
 def detector_offset(settings, folder):
-    """Input-referred offset from the staircase: the step where the latch turns from low to high."""
-    stop = SETTLE_NS + len(STAIRCASE_UV) * 4 * CLOCK_NS
-    lines = [f"tran 0.5n {stop}n", "save xcore.sign_high"]
-    for index in range(len(STAIRCASE_UV)):
-        strobe = SETTLE_NS + index * 4 * CLOCK_NS + 5 * CLOCK_NS
-        lines.append(f"meas tran latch{index} find v(xcore.sign_high) at={strobe + CLOCK_NS - 10}n")
-        lines.append(f'echo "latch{index} = $&latch{index}"')
+    """Input-referred offset from the staircase: the step where the latch turns from low to high.
+
+    The step is read at the rcal node itself, between the auto-zero sample and the strobe.
+    """
+    count = len(STAIRCASE_UV)
+    stop = SETTLE_NS + count * 4 * CLOCK_NS + 6 * CLOCK_NS
+    lines = [f"tran 0.5n {stop}n", "save xcore.sign_high xcore.rcal"]
+    for index in range(count):
+        sample = SETTLE_NS + index * 4 * CLOCK_NS + 3 * CLOCK_NS
+        strobe = sample + 2 * CLOCK_NS
+        lines += [
+            f"meas tran before{index} find v(xcore.rcal) at={sample + 3}n",
+            f"meas tran after{index} find v(xcore.rcal) at={strobe + 3}n",
+            f"let step{index} = after{index} - before{index}",
+            f'echo "step{index} = $&step{index}"',
+            f"meas tran latch{index} find v(xcore.sign_high) at={strobe + CLOCK_NS - 10}n",
+            f'echo "latch{index} = $&latch{index}"',
+        ]
     text = benchrun.run_ngspice(deck(settings, "\n".join(lines)), folder, "offset")
     values = benchrun.figures(text)
-    high = [values[f"latch{index}"] > settings["vdd"] / 2 for index in range(len(STAIRCASE_UV))]
-    turns = [index for index in range(1, len(high)) if high[index] and not high[index - 1]]
+    missing = [name for index in range(count) for name in (f"latch{index}", f"step{index}") if name not in values]
+    if missing:
+        raise BenchError(f"offset run printed no {', '.join(missing)}")
+    high = [values[f"latch{index}"] > settings["vdd"] / 2 for index in range(count)]
+    turns = [index for index in range(1, count) if high[index] and not high[index - 1]]
     if len(turns) != 1 or any(high[:turns[0]]) or not all(high[turns[0]:]):
         raise BenchError(f"latch decisions over the staircase are not one clean turn: {high}")
     turn = turns[0]
-    return -0.5 * (STAIRCASE_UV[turn - 1] + STAIRCASE_UV[turn]) * 1e-6
+    return -0.5 * (values[f"step{turn - 1}"] + values[f"step{turn}"])
 
 
 def noise_estimate(settings, code, folder):
-    """RMS of the sampled pair from .noise at rcal, weighted by 4 sin^2(w T/4), in volts."""
+    """RMS of the sampled pair from .noise between rcal and vload, weighted by 4 sin^2(w T/4), in volts."""
     control = "\n".join(set_code(settings, code) + [
         "alter i.xpd.ipd acmag 0",
-        "noise v(xcore.rcal) Iprobe dec 40 10k 200meg",
+        "noise v(xcore.rcal, xcore.vload) Iprobe dec 40 10k 200meg",
         "setplot noise1",
         "wrdata noise.txt onoise_spectrum",
     ])
@@ -143,7 +157,7 @@ def run_centre(settings, code, folder):
     """Centre and Q after calibration: run mode, half step on, input at the photodiode."""
     control = "\n".join(set_code(settings, code) + [
         "alter v.xcal.vdrive dc 0",
-        "alter i.iprobe acmag 0",
+        "alter iprobe acmag 0",
         "ac dec 60 100k 100meg",
         "wrdata ac.txt i(v.xbp.vsense)",
     ])
@@ -159,11 +173,13 @@ def main():
     offset = detector_offset(settings, folder / "offset")
     coarse = sweep(settings, COARSE, folder / "coarse")
     values = [coarse[code] for code in COARSE]
-    if any(later <= earlier for earlier, later in zip(values, values[1:])):
-        raise BenchError(f"pair difference is not monotonic over code: {values}")
+
+    # the pair is a dispersion curve over code, so only its sign must turn once, from below to above
+    decided = [value + offset > 0 for value in values]
+    if sum(1 for first, second in zip(decided, decided[1:]) if first != second) > 1 or decided[0] and not decided[-1]:
+        raise BenchError(f"decisions over code turn more than once: {decided}")
 
     # fine sweep inside the bracket where the decision turns
-    decided = [value + offset > 0 for value in values]
     if decided[0]:
         chosen = 0
         fine = {}
@@ -173,9 +189,12 @@ def main():
     else:
         turn = decided.index(True)
         fine = sweep(settings, list(range(COARSE[turn - 1], COARSE[turn] + 1)), folder / "fine")
-        chosen = max(code for code, value in fine.items() if value + offset <= 0)
+        below = [code for code, value in sorted(fine.items()) if value + offset <= 0]
+        if below != list(range(COARSE[turn - 1], COARSE[turn - 1] + len(below))):
+            raise BenchError(f"decisions inside the bracket turn more than once: {fine}")
+        chosen = below[-1]
 
-    # search and votes replayed: noiseless decisions are monotonic, so the code is the last one read below
+    # search and votes replayed: noiseless decisions turn once, so the code is the last one read below
     fo, quality = run_centre(settings, chosen, folder / "run")
     print(f"detector_offset_uv = {offset * 1e6:.2f}")
     print(f"code = {chosen}")

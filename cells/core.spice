@@ -33,7 +33,11 @@ Xfilter n1 nx n2 n3 lp3 bp hp vref io1 io2 io3 io4 ib_c5 vcn vcp vdda vss biquad
 
 * calibration tone and detector
 Xtone ib_tone toneh toneb calh calb n1 vdda vss caltone
-Xdetector rcal vload azh strobeh calh calb ib_det sign_high vdda vss detector
+* The sample instants are delayed like the signal through the tone switch, the cells, Rcal and the
+* preamp, so that the lock point lands near the filter centre rather than about 3% above it.
+Xdelayaz azh az_late vdda vss delay
+Xdelaystrobe strobeh strobe_late vdda vss delay
+Xdetector rcal vload az_late strobe_late calh calb ib_det sign_high vdda vss detector
 Xdown sign_high sign vddd vss dshift
 
 * wire loads, estimated

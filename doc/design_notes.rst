@@ -1,0 +1,76 @@
+Design notes
+============
+
+Failures met while building the first cut, each with its cause and fix. All of them were found on
+schematic runs at tt unless a corner is named.
+
+Cell and filter
+---------------
+
+Rx·Io read 187 mV
+   The collector cascode of Q3 had its gate and source swapped, so it was off. Fixed the pin order.
+
+Z mirror copied 2.4% high
+   The replica cascode had its well on its source while the real cascode had it on vdda, so their
+   thresholds differed. Both wells now go to vdda.
+
+Rx·Io jumped at 40 µA, ss_cold
+   The Y-side sink had 0.27 V of headroom and the X-side PMOS 0.2 V. The sink is now 8/2 and the
+   bottom mirror 2 µm wide.
+
+Reference outputs were 3 kΩ at 2 MHz
+   The Miller capacitor of the bias followers (0.3 pF) was too large and the followers too weak.
+   Now 0.1 pF with wider followers, 520 to 630 Ω at 2 MHz with 1 pF of load.
+
+Operating point failed with NaN on every node
+   The npn13G2 self-heating limiter returns NaN at zero collector current, which the powered-down
+   detector and the first operating point both reach. Self-heating is switched off on every
+   npn13G2 (``selft=0``). At the largest collector current, 20 µA in c5 at about 0.8 V, it would
+   raise the junction by less than 0.2 K.
+
+Operating point failed at −40 C
+   With code 64 or 127 at ss_cold, gmin and source stepping both failed. A 1 TΩ shunt from every node
+   (``rshunt``) lets them converge and costs a few pA against currents of 30 nA and up.
+
+The whole transient took 14 times longer than needed
+   ``reltol=1e-4`` made the 3 µs start of the whole run take 227 s, against 16 s at the default
+   ``reltol``. The core benches run at the default. The cell benches keep ``1e-4`` for their delays.
+
+DAC, level shifters
+-------------------
+
+Output ratios matched poorly
+   With I_DAC = 2·Io1 and single NMOS units, io4/io1 had σ = 1.2% over eight fixed seeds. With
+   I_DAC = 4·Io1 and stacked units it is 0.65%, at 47 ns of settling and about 6 µA more current.
+
+The first lsup was lopsided
+   With l = 2 µm loads the output rose in 0.3 ns and fell in 2.7 ns. Stronger loads and wider
+   pull-downs give 1.26 ns, and it still toggles at VDDD = 0.95 V, ss, −40 C and 3.6 V.
+
+Detector, tone, steering
+------------------------
+
+Latch repeated its last decision
+   The set-reset NAND gates loaded the two StrongARM outputs differently, depending on the stored
+   sign. Equal inverters now sit between the StrongARM and the set-reset latch.
+
+Offset from the latch kick
+   When the strobe rose, the floating storage nodes dropped by about 0.4 V together, and the step
+   reached the preamp bases through the cascode gate. Because ``in`` sees 10 kΩ and ``vload`` a low
+   impedance, it became a 2.5 mV differential step. A second gain stage with its own offset storage
+   shields the first, and the cell bench shows less than 5 µV of offset.
+
+Collectors floated when powered down
+   With the tail off, the collectors sat between two off junctions and the transient operating point
+   left one at 5.8 V. Switches now tie each collector to its base while ``cal`` is low.
+
+Tone switch nodes swung 0.6 V
+   The unused tone current went to the rails. It now goes to a dump node held near 1.4 V.
+
+Benches
+-------
+
+Mismatch bench took the pair difference as monotonic
+   The sampled lowpass pair is a dispersion curve over code. It falls below the lock and rises
+   through zero, so a check for a monotonic value rejected a good sample. The bench now checks that
+   the decision turns once.
