@@ -7,7 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import benchrun
 import measure
-from benchrun import BenchError
 
 PERIODS_SETTLE = 8
 PERIODS_KEPT = 6
@@ -72,7 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        benchrun.fail(str(error))
+    benchrun.run_bench(main)

@@ -115,7 +115,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        benchrun.fail(str(error))
+    benchrun.run_bench(main)

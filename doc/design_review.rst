@@ -113,17 +113,49 @@ Second reading
        wrongly rejected last bit and a wrongly rejected MSB next to the lock.
    * - 3
      - The noise budget left out the biquad's own noise.
-     - estimate in place
-     - The ``mismatch`` bench runs ``.noise`` at the Rcal node with the whole core in its calibration
-       state and weights it by 4 sin²(ωT/4) for the sampled pair. Whether the tone must rise is
-       decided on that estimate.
+     - still open
+     - The ``mismatch`` bench runs ``.noise`` between the Rcal node and VLOAD with the whole core in
+       its calibration state and weights it by 4 sin²(ωT/4) for the sampled pair. At tt, nominal, it
+       estimates 1.46 mV rms a decision, or 1.7% of fo, far above the budget's noise line. About
+       half of the weighted power lies above 47 MHz, so a band limit at the Rcal node and a larger
+       tone are both candidates. Neither is built yet and the item is pending. The figure is an
+       estimate from ``.noise``, because ngspice transients are noiseless.
    * - 4
-     - No block provides the centring that the fo budget relies on.
-     - not built yet
-     - A matched kit-gate delay in the auto-zero and strobe paths is not in the design yet, and the
-       item is pending. At tt the calibrated centre reads +1.8% (``whole``).
+     - No block provided the centring that the fo budget relies on.
+     - fixed
+     - A ``delay`` cell of four loaded sg13_hv inverters (5.9 ns at tt, 7.3 ns at ss_cold, 4.8 ns at
+       ff_hot) sits in both the auto-zero and the strobe paths, after the level shifters. Without it
+       the whole circuit locked about four codes high, at +1.8% (tt), +2.87% (ss_cold) and +1.21%
+       (ff_hot). With it the centre errors are −1.02%, +0.61% and −0.71%. The lock shift was
+       larger than the case computed, because the ±0.5 µA tone switches add delay of their own.
    * - 5
      - The centre was measured only at +2 µA, which hides the low side.
      - fixed
      - ``whole`` repeats the AC at −2, 0 and +2 µA at the final code and reports the signed error of
        largest magnitude as fo_error_pct.
+
+Bench run times
+---------------
+
+CPU time of one run on one core, measured with ``signoff sim`` on the schematic. The ``whole``
+bench is the longest single run, and ``mismatch`` the largest in total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Time
+   * - whole
+     - 2 min 50 s (tt), 3 min 10 s (ss_cold), a corner
+   * - mismatch
+     - about 2 min 40 s a sample, 20 samples at tt
+   * - thd
+     - 1 min 10 s a corner
+   * - q
+     - about 20 s a code, three codes a corner
+   * - step
+     - about 15 s a code, three codes a corner
+   * - detector
+     - about 100 s a corner
+   * - cccii, dac, lsup, logic
+     - a few seconds each

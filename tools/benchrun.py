@@ -65,7 +65,7 @@ def run_ngspice(deck_text, folder, name):
     text = log.read_text(errors="replace")
     if run.returncode != 0:
         raise BenchError(f"ngspice exited {run.returncode} on {deck}; see {log}")
-    for bad in ["Error:", "error:", "Simulation interrupted", "Timestep too small", "doAnalyses"]:
+    for bad in ["Error:", "error:", "Simulation interrupted", "Timestep too small", "doAnalyses", "is not available"]:
         if bad in text:
             raise BenchError(f"ngspice reported '{bad}' on {deck}; see {log}")
     return text
@@ -108,3 +108,13 @@ wrdata ac.txt i(v.xbp.vsense)
     run_ngspice(deck, folder, "ac")
     data = measure.read_columns(folder / "ac.txt", 3)
     return measure.bandpass_centre(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
+def run_bench(main):
+    """Run a bench's main; a bench or measurement error prints its reason and exits non-zero."""
+    import measure
+
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))
