@@ -67,8 +67,8 @@ def deck(settings, control):
 Istair 0 xcore.rcal pwl({staircase()})
 Iprobe 0 xcore.n1 dc 0 ac 1
 
-* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
-.options method=gear rshunt=1e12
+* 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
+.options method=gear rshunt=1e11
 .control
 set num_threads=1
 set wr_singlescale
@@ -113,7 +113,9 @@ def detector_offset(settings, folder):
     """
     count = len(STAIRCASE_UV)
     stop = SETTLE_NS + count * 4 * CLOCK_NS + 6 * CLOCK_NS
-    lines = [f"tran 0.5n {stop}n", "save xcore.sign_high xcore.rcal"]
+    # Some samples stop with 'timestep too small' on a preamp npn13G2 at a strobe edge; a looser
+    # reltol with more iterations a step gets them through, and the steps are read at the node anyway.
+    lines = ["option reltol=2e-3 itl4=100", f"tran 0.5n {stop}n", "save xcore.sign_high xcore.rcal"]
     for index in range(count):
         sample = SETTLE_NS + index * 4 * CLOCK_NS + 3 * CLOCK_NS
         strobe = sample + 2 * CLOCK_NS

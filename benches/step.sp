@@ -6,8 +6,8 @@ aurtune bandpass step response at the highest Q setting
 Xpd iin 0 photodiode average=0
 Istep iin 0 pwl(0 0 1u 0 1.002u 1u)
 
-* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
-.options method=gear rshunt=1e12
+* 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
+.options method=gear rshunt=1e11
 .control
 set num_threads=1
 save i(v.xbp.vsense)

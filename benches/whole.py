@@ -15,6 +15,14 @@ POWER_FROM_US = 22.0
 AVERAGES_UA = [-2.0, 0.0, 2.0]
 CODE_BITS = [f"code{bit}" for bit in range(7)]
 
+# every npn13G2 as collector and emitter nets: the two of each cccii, then the detector pair
+CELLS = {"xcore.xfilter.xc1": ("xcore.vref", "xcore.n1"), "xcore.xfilter.xc2": ("xcore.n2", "xcore.nx"),
+         "xcore.xfilter.xc3": ("xcore.vref", "xcore.nx"), "xcore.xfilter.xc4": ("xcore.vref", "xcore.n1"),
+         "xcore.xfilter.xc5": ("xcore.n1", "xcore.n3"), "xcore.xinput": ("xcore.vref", "iin")}
+NPN = [(f"{cell}.base", y) for cell, (y, _) in CELLS.items()] + \
+      [(f"{cell}.collector", x) for cell, (_, x) in CELLS.items()] + \
+      [("xcore.xdetector.colla", "xcore.xdetector.emitter"), ("xcore.xdetector.collb", "xcore.xdetector.emitter")]
+
 
 def transient_deck(settings):
     vdd, vddd = settings["vdd"], settings["vddd"]
@@ -63,12 +71,13 @@ Aout {digital(from_logic)} [{' '.join(pin + '_drv' if pin != 'half' else 'half' 
 {drivers}
 Rhalf half 0 1meg
 
-* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
-.options method=gear rshunt=1e12
+* 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
+.options method=gear rshunt=1e11
 .control
 set num_threads=1
-save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp
+save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp {' '.join(sorted(set(node for pair in NPN for node in pair)))}
 tran 5n {STOP_US}u
+wrdata vce.txt {' '.join(f"v({collector})-v({emitter})" for collector, emitter in NPN)}
 meas tran done_at when v(done)={vddd / 2} rise=1
 let cal_time = (done_at - {RELEASE_US}e-6) * 1e6
 echo "cal_time_us = $&cal_time"
@@ -98,6 +107,9 @@ def main():
         if settings["vddd"] * 0.2 < level < settings["vddd"] * 0.8:
             raise BenchError(f"code bit at {level:.3f} V, neither 0 nor 1")
     code = sum(1 << bit for bit, level in enumerate(levels) if level > settings["vddd"] / 2)
+
+    vce = measure.read_columns(folder / "vce.txt", 2 * len(NPN))
+    print(f"npn_vce_max_v = {vce[:, 1::2].max():.4f}")
 
     errors = []
     for average in AVERAGES_UA:

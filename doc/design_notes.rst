@@ -29,8 +29,8 @@ Operating point failed with NaN on every node
    raise the junction by less than 0.2 K.
 
 Operating point failed at −40 C
-   With code 64 or 127 at ss_cold, gmin and source stepping both failed. A 1 TΩ shunt from every node
-   (``rshunt``) lets them converge and costs a few pA against currents of 30 nA and up.
+   With code 64 or 127 at ss_cold, gmin and source stepping both failed. A 100 GΩ shunt from every node
+   (``rshunt``) lets them converge and costs 14 pA at 1.4 V against currents of 30 nA and up. A 1 TΩ shunt was tried first and left the run-mode operating point of one mismatch sample unsolved.
 
 The whole transient took 14 times longer than needed
    ``reltol=1e-4`` made the 3 µs start of the whole run take 227 s, against 16 s at the default
@@ -74,3 +74,20 @@ Mismatch bench took the pair difference as monotonic
    The sampled lowpass pair is a dispersion curve over code. It falls below the lock and rises
    through zero, so a check for a monotonic value rejected a good sample. The bench now checks that
    the decision turns once.
+
+Some mismatch samples stopped in the offset transient
+   Three of 20 samples stopped with 'timestep too small' on a preamp npn13G2 at a strobe edge. The
+   offset transient now runs at ``reltol=2e-3`` with more iterations a step. The staircase steps are
+   read at the Rcal node itself, so the looser tolerance does not enter the offset.
+
+One mismatch sample left the run-mode operating point unsolved
+   Gmin and source stepping failed after calibration was switched off. The node shunt went from
+   1 TΩ to 100 GΩ, which solved it.
+
+Mismatch moves the centre between calibration and run
+   In one sample of 20 (seed 1) the code chosen in calibration gives −3.8% in run mode, while the
+   other 15 measured samples lie between −0.3% and −1.6%. Its N2 node moves by 12 mV when the
+   steering switches to run mode, because the input cell's Z output carries a DC offset of about
+   1.6 µA into N1, which acts like a photodiode average. The input cell's bias went from 10 µA to
+   4 µA, which halves the offset and brings the sample to −3.2%. The rest of the shift is not
+   explained yet, and the row stays pending.

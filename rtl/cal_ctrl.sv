@@ -113,9 +113,15 @@ module cal_ctrl (
     end
   end
 
+  // Calibration mode starts one clock after reset release, not in reset: the detector's cascode
+  // gate then charges on a settled supply, and its npn13G2 stay below 1.5 V VCE during power-up.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cal <= 1'b0;
+    else        cal <= !cal_done;
+  end
+
   assign code   = cal_done ? kept : trial;
-  assign cal    = !cal_done;
   assign half   = cal_done;
-  assign bw_out = cal_done ? bw : 2'b01;
+  assign bw_out = cal ? 2'b01 : bw;
 
 endmodule

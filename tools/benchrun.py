@@ -95,8 +95,8 @@ def bandpass(settings, code, average_ua, folder):
 .include $ROOT/benches/runmode.spice
 Xpd iin 0 photodiode average={average_ua}u
 
-* 1 TOhm from every node to ground lets the operating point converge at -40 C, at a few pA of error
-.options method=gear rshunt=1e12
+* 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
+.options method=gear rshunt=1e11
 .control
 set num_threads=1
 set wr_singlescale
