@@ -75,8 +75,11 @@ Rhalf half 0 1meg
 .options method=gear rshunt=1e11
 .control
 set num_threads=1
+* At ff_hot the step of Rcal and the detector onto VLOAD, when calibration starts, stopped the run
+* with 'timestep too small'; more iterations a step and a 2 ns step limit get through it.
+option itl4=100
 save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp {' '.join(sorted(set(node for pair in NPN for node in pair)))}
-tran 5n {STOP_US}u
+tran 2n {STOP_US}u
 wrdata vce.txt {' '.join(f"v({collector})-v({emitter})" for collector, emitter in NPN)}
 meas tran done_at when v(done)={vddd / 2} rise=1
 let cal_time = (done_at - {RELEASE_US}e-6) * 1e6

@@ -17,9 +17,9 @@ XMntailpark tailgate calb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34
 
 * cascode gate, referred to ground
 XMpcas casgate pgate vdda vdda sg13_hv_pmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u ; 2.5 uA
-XMncas1 casgate casgate casmid1 vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; three diodes give 2.7 V, collectors at 1.6 V at tt
-XMncas2 casmid1 casmid1 casmid2 vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMncas3 casmid2 casmid2 vss vss sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMncas1 casgate casgate casmid1 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; three wide diodes keep the collectors low enough for 1.5 V VCE at ss_cold start-up
+XMncas2 casmid1 casmid1 casmid2 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMncas3 casmid2 casmid2 vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * 0.6 pF holds the cascode gate against the latch kick, which otherwise reaches the bases
 * through the collectors and turns into a differential step across the unequal source
 * resistances of in and vload.

@@ -91,3 +91,16 @@ Mismatch moves the centre between calibration and run
    1.6 µA into N1, which acts like a photodiode average. The input cell's bias went from 10 µA to
    4 µA, which halves the offset and brings the sample to −3.2%. The rest of the shift is not
    explained yet, and the row stays pending.
+
+Detector npn13G2 reached 1.76 V VCE at ss_cold
+   The new VCE monitor of the ``whole`` bench read 1.76 V on the preamp pair during power-up, while
+   calibration mode was already on and the cascode gate capacitor was still charging. The logic now
+   enters calibration one clock after reset release, on a settled supply, which brought it to
+   1.53 V about 1 µs after calibration starts. Wider diodes in the cascode-gate stack lower the
+   collectors by about 0.1 V (1.07 V in the detector bench at ss_cold, against 1.19 V).
+
+Whole transient stopped at ff_hot when calibration started
+   Connecting Rcal and the detector to VLOAD pulls it down by 155 mV for about 50 ns, and the default
+   tolerance stopped with 'timestep too small'. A looser ``reltol=2e-3`` got through it but stopped
+   at ss_cold on the input cell instead. The transient of the ``whole`` bench now keeps the default
+   tolerance and runs with 100 iterations a step and a 2 ns step limit.

@@ -77,8 +77,9 @@ Findings
      - medium
      - The preamp collectors sit behind ground-referred cascodes whose gate is pulled low when ``cal``
        falls.
-     - ``benches/detector.sp`` prints the largest VCE with ``cal`` low. The monitor over the whole
-       run at ff_hot is not built yet and is pending.
+     - ``benches/detector.sp`` prints the largest VCE with ``cal`` low. The ``whole`` bench prints
+       the largest VCE of every npn13G2 over the whole run at every corner, held by the project's
+       own row ``npn_vce`` (at most 1.5 V).
    * - 11
      - The BW pins move the calibrated fo.
      - low
