@@ -16,11 +16,12 @@ import measure
 from benchrun import BenchError
 
 TONE_HZ = 2.0e6
-TONE_UA = 0.5
+TONE_UA = 1.5
 HARMONICS = 15
 COARSE = list(range(0, 128, 8)) + [127]
 CLOCK_NS = 125.0
 SETTLE_NS = 2000.0
+TOLERANCES = [1e-3, 2e-3]
 STAIRCASE_UV = [50.0 * (step - 8) + 25.0 for step in range(16)]
 
 
@@ -79,7 +80,7 @@ set wr_singlescale
 
 
 def pair_difference(folder, name):
-    """Lowpass pair V(T/4) - V(-T/4) at the rcal node for the +-0.5 uA square tone, from its odd harmonics."""
+    """Lowpass pair V(T/4) - V(-T/4) at the rcal node for the +-1.5 uA square tone, from its odd harmonics."""
     data = measure.read_columns(folder / name, 3)
     freq, real = data[:, 0], data[:, 1]
     total = 0.0
@@ -113,9 +114,7 @@ def detector_offset(settings, folder):
     """
     count = len(STAIRCASE_UV)
     stop = SETTLE_NS + count * 4 * CLOCK_NS + 6 * CLOCK_NS
-    # Some samples stop with 'timestep too small' on a preamp npn13G2 at a strobe edge; a looser
-    # reltol with more iterations a step gets them through, and the steps are read at the node anyway.
-    lines = ["option reltol=2e-3 itl4=100", f"tran 0.5n {stop}n", "save xcore.sign_high xcore.rcal"]
+    lines = [f"tran 0.5n {stop}n", "save xcore.sign_high xcore.rcal"]
     for index in range(count):
         sample = SETTLE_NS + index * 4 * CLOCK_NS + 3 * CLOCK_NS
         strobe = sample + 2 * CLOCK_NS
@@ -127,7 +126,18 @@ def detector_offset(settings, folder):
             f"meas tran latch{index} find v(xcore.sign_high) at={strobe + CLOCK_NS - 10}n",
             f'echo "latch{index} = $&latch{index}"',
         ]
-    text = benchrun.run_ngspice(deck(settings, "\n".join(lines)), folder, "offset")
+    # Some samples stop with 'timestep too small' on an npn13G2 at a strobe edge, some at the default
+    # reltol and others at a looser one, so the looser one is tried when the first stops. The steps
+    # are read at the node, so the tolerance does not enter the offset.
+    for reltol in TOLERANCES:
+        try:
+            text = benchrun.run_ngspice(deck(settings, "\n".join([f"option reltol={reltol} itl4=100"] + lines)),
+                                        folder, f"offset_{reltol}")
+            break
+        except BenchError as error:
+            if reltol == TOLERANCES[-1]:
+                raise error
+    print(f"offset_reltol = {reltol}")
     values = benchrun.figures(text)
     missing = [name for index in range(count) for name in (f"latch{index}", f"step{index}") if name not in values]
     if missing:

@@ -33,7 +33,7 @@ XMcdet ib_det ncascode det_source vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad
 * The tap is a fraction of vdda less part of a VGS (1.41 V at tt, 1.19 V at ss_cold, 1.64 V at ff_hot),
 * which keeps the headroom above and below the cells balanced at 3.0 V.
 XRga vdda follower_gate vss rhigh w=0.5u l=180u
-XMfrep follower_gate follower_gate ref_tap vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as the followers
+XMfrep follower_gate follower_gate ref_tap vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same density as the followers
 XRgb ref_tap vss vss rhigh w=0.5u l=290u
 XCfgate follower_gate vss cap_cmim w=26u l=26u ; 1 pF, keeps the three outputs apart at 2 MHz
 
@@ -48,11 +48,18 @@ XCvcn vcn vss cap_cmim w=26u l=26u ; 1 pF against collector swing on six gates
 * vref follower
 * Each output is a super source follower. The 0.1 pF Miller capacitor sets the loop bandwidth and keeps the
 * output below 1 kOhm at 2 MHz with up to 1 pF of load.
-XMrsource ref_drive pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 uA
-XMrfollow ref_drive follower_gate vref vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMrpush vref ref_drive vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 6 uA idle
-XMrsink vref iref vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 8 uA, sinks up to 6 uA
-XCref ref_drive vref cap_cmim w=8u l=8u
+* The vref follower runs at four times the current of the other two and reaches the cells through a 2 kOhm,
+* 5 pF lowpass. Its noise on vref went through c1 and c3 into Rcal and was most of the detector noise. The
+* resistor also damps the follower, since a bare 5 pF on vref gave a 6.5 kOhm impedance peak near 20 MHz.
+XMrsource ref_drive source_gate vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 8 uA
+XRsgate pbias source_gate vss rhigh w=0.5u l=200u ; 540 kOhm and 1 pF keep pbias noise off the follower
+XCsgate source_gate vdda cap_cmim w=26u l=26u
+XMrfollow ref_drive follower_gate ref_out vss sg13_hv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; four units at the density of XMfrep
+XMrpush ref_out ref_drive vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 6 uA idle
+XMrsink ref_out iref vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u ; 14 uA, sinks up to 6 uA
+XCref ref_drive ref_out cap_cmim w=8u l=8u
+XRvref ref_out vref vss rppd w=1u l=7.7u ; 2 kOhm
+XCvref vref vss cap_cmim w=57.7u l=57.7u ; 5 pF
 
 * vdump follower
 XMdsource dump_drive pbias vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -53,6 +53,11 @@ XCstorea prea sensea cap_cmim w=11.5u l=11.5u ; 200 fF, large against the second
 XCstoreb preb senseb cap_cmim w=11.5u l=11.5u
 XMaza sensea azint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMazb senseb azint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS halves on azbar make every az switch a transmission gate. At ss_cold the NMOS alone is barely on
+* at latchref, so the stores did not settle within the az phase and the +-1.5 uA tone moved the lock
+* two codes down.
+XMazpa sensea azbar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMazpb senseb azbar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * second stage
 * It keeps the latch kick off the first storage nodes, where it left about 40 uV of offset.
@@ -66,10 +71,13 @@ XCholda gaina latb cap_cmim w=8u l=8u ; 100 fF, large against the latch input
 XCholdb gainb lata cap_cmim w=8u l=8u
 XMazc lata azint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMazd latb azint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMazpc lata azbar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMazpd latb azbar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * az and strobe buffers
-* Both buffers drive the same load (the latch clock gates and four az switch gates, real or
-* dummy), so their delays cancel in the sampled difference.
+* Both buffers drive the same load (the latch clock gates and four NMOS az switch gates, real or
+* dummy), and both inverters drive four PMOS switch gates, so their delays cancel in the sampled
+* difference.
 XMazinvp azbar az vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMazinvn azbar az vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMazbufp azint azbar vdda vdda sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
@@ -89,6 +97,10 @@ XMdstsw1 latchref strobeint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p 
 XMdstsw2 latchref strobeint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdstsw3 latchref strobeint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdstsw4 latchref strobeint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdstp1 latchref strobebar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; copies of the PMOS az switches
+XMdstp2 latchref strobebar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdstp3 latchref strobebar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdstp4 latchref strobebar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * StrongARM latch
 XMltail tail strobeint vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -67,6 +67,16 @@ Collectors floated when powered down
 Tone switch nodes swung 0.6 V
    The unused tone current went to the rails. It now goes to a dump node held near 1.4 V.
 
+Detector noise was 1.7% of fo a decision
+   The vref follower's noise, and the cells' Y-terminal noise in its output impedance, reached Rcal
+   through c1 and c3. The follower now runs at four times its current behind a 2 kΩ, 5 pF lowpass,
+   and the tone is three times larger, which gives 0.35% at tt.
+
+The larger tone moved the ss_cold lock two codes down
+   With the ±1.5 µA tone the preamp output swings by ±1.3 V at ss_cold. The NMOS az switches are
+   barely on at latchref there, so the stores did not settle within the az phase. PMOS halves on
+   azbar make them transmission gates, and the lock is back at code 55.
+
 Benches
 -------
 
@@ -76,9 +86,12 @@ Mismatch bench took the pair difference as monotonic
    the decision turns once.
 
 Some mismatch samples stopped in the offset transient
-   Three of 20 samples stopped with 'timestep too small' on a preamp npn13G2 at a strobe edge. The
-   offset transient now runs at ``reltol=2e-3`` with more iterations a step. The staircase steps are
-   read at the Rcal node itself, so the looser tolerance does not enter the offset.
+   Three of 20 samples stopped with 'timestep too small' on a preamp npn13G2 at a strobe edge. With
+   ``reltol=2e-3`` those passed, but seven others then stopped on the input cell's npn13G2. The
+   offset transient now runs at the default tolerance with 100 iterations a step, and runs once more
+   at ``reltol=2e-3`` only when the first run stops. The bench prints which one it used
+   (``offset_reltol``). The staircase steps are read at the Rcal node itself, so the tolerance does
+   not enter the offset.
 
 One mismatch sample left the run-mode operating point unsolved
    Gmin and source stepping failed after calibration was switched off. The node shunt went from

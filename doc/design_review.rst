@@ -114,13 +114,17 @@ Second reading
        wrongly rejected last bit and a wrongly rejected MSB next to the lock.
    * - 3
      - The noise budget left out the biquad's own noise.
-     - still open
+     - fixed
      - The ``mismatch`` bench runs ``.noise`` between the Rcal node and VLOAD with the whole core in
-       its calibration state and weights it by 4 sin²(ωT/4) for the sampled pair. At tt, nominal, it
-       estimates 1.46 mV rms a decision, or 1.7% of fo, far above the budget's noise line. About
-       half of the weighted power lies above 47 MHz, so a band limit at the Rcal node and a larger
-       tone are both candidates. Neither is built yet and the item is pending. The figure is an
-       estimate from ``.noise``, because ngspice transients are noiseless.
+       its calibration state and weights it by 4 sin²(ωT/4) for the sampled pair. At tt it first
+       estimated 1.46 mV rms a decision, or 1.7% of fo. Most of that came from vref. The follower's
+       own noise reached the Rcal node through c1 and c3, and the Y-terminal noise of the cells
+       flowed into its output impedance, which peaked at 15 kΩ near 45 MHz. The vref follower now
+       runs at 8 µA and drives the cells through a 2 kΩ, 5 pF lowpass, and the tone is ±1.5 µA
+       instead of ±0.5 µA. The detector's az switches are transmission gates, so that its stores
+       settle at ss_cold with the larger swing. The estimate is now 0.90 mV rms on a pair that moves
+       2.1 mV a code, or 0.35% of fo a decision, inside the 0.4% line. The figure is an estimate
+       from ``.noise``, because ngspice transients are noiseless.
    * - 4
      - No block provided the centring that the fo budget relies on.
      - fixed
