@@ -123,7 +123,8 @@ Second reading
        runs at 8 µA and drives the cells through a 2 kΩ, 5 pF lowpass, and the tone is ±1.5 µA
        instead of ±0.5 µA. The detector's az switches are transmission gates, so that its stores
        settle at ss_cold with the larger swing. The estimate is now 0.90 mV rms on a pair that moves
-       2.1 mV a code, or 0.35% of fo a decision, inside the 0.4% line. The figure is an estimate
+       2.1 mV a code, or 0.35% of fo a decision at tt. Over the 20 mismatch samples of CI it reads 0.29
+       to 0.42%, so two samples sit just above the 0.4% line. The figure is an estimate
        from ``.noise``, because ngspice transients are noiseless.
    * - 4
      - No block provided the centring that the fo budget relies on.
@@ -131,8 +132,9 @@ Second reading
      - A ``delay`` cell of four loaded sg13_hv inverters (5.9 ns at tt, 7.3 ns at ss_cold, 4.8 ns at
        ff_hot) sits in both the auto-zero and the strobe paths, after the level shifters. Without it
        the whole circuit locked about four codes high, at +1.8% (tt), +2.87% (ss_cold) and +1.21%
-       (ff_hot). With it the centre errors are −1.02%, +0.61% and −0.71%. The lock shift was
-       larger than the case computed, because the ±0.5 µA tone switches add delay of their own.
+       (ff_hot). With it, and with the later noise changes, CI reads −0.46%, −0.72% and −0.84%. The lock
+       shift was larger than the case computed. The delay of the tone switches may explain the rest, but
+       it was not measured on its own.
    * - 5
      - The centre was measured only at +2 µA, which hides the low side.
      - fixed
@@ -143,7 +145,8 @@ Bench run times
 ---------------
 
 CPU time of one run on one core, measured with ``signoff sim`` on the schematic. The ``whole``
-bench is the longest single run, and ``mismatch`` the largest in total.
+bench is the longest single run, and ``mismatch`` the largest in total. The whole of ``.ci/run``
+took 16 minutes on 8 cores and 110 CPU minutes, the planted fault included.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +154,7 @@ bench is the longest single run, and ``mismatch`` the largest in total.
    * - Bench
      - Time
    * - whole
-     - 2 min 50 s (tt), 3 min 10 s (ss_cold), a corner
+     - about 5 min a corner, with the 2 ns step limit
    * - mismatch
      - about 2 min 40 s a sample, 20 samples at tt
    * - thd

@@ -27,24 +27,32 @@ loop. The analog runs from VDDA (3.0 to 3.6 V) and the logic from VDDD (1.2 V).
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), with the logic acting through
-d_cosim in the `whole` bench. Each comes from `signoff sim signoff/aurtune.toml BENCH --corner
-CORNER`, run on 2026-12-24 at the commit that added the sample delay. A limit is the
+All figures below come from the schematic, because no block is drawn yet. The `whole` bench runs the
+whole circuit on transistors with the logic acting through d_cosim. The figures were printed by
+`signoff run signoff/aurtune.toml` inside `.ci/run` on a clean clone, on 2026-12-25. A limit is the
 specification's.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Centre error after calibration, worst of −2, 0, +2 µA average | ±3% | −1.02% | +0.61% | −0.71% | whole |
-| Calibrated code | | 60 | 55 | 61 | whole |
+| Centre error after calibration, worst of −2, 0, +2 µA average | ±3% | −0.46% | −0.72% | −0.84% | whole |
+| Calibrated code | | 61 | 55 | 61 | whole |
 | Calibration time after reset release | 20 µs | 18.88 µs | 18.88 µs | 18.88 µs | whole |
-| Supply power, calibrated | 2.6 mW (tt) | 1.06 mW | 0.92 mW | 1.19 mW | whole |
-| Q at code 0, 64, 127, BW = 01 | 1.6 to 2.4 | 1.95, 1.97, 1.99 | 1.95, 1.99, 2.01 | 1.95, 1.95, 1.97 | q |
-| Step response, late over early ringing, BW = 00 | 0.1 | 0.0067 | 0.0031 | 0.0071 | step |
-| THD at 0.5 µA peak | 2% | 1.28% | 1.53% | 1.16% | thd |
-| THD at 1 µA peak (stretch) | 1% | 2.56% | 3.05% | 2.32% | thd |
+| Supply power, calibrated | 2.6 mW (tt) | 0.98 mW | 0.85 mW | 1.10 mW | whole |
+| Largest npn13G2 VCE over the run (own row) | 1.5 V | 1.511 V | 1.494 V | 1.490 V | whole |
+| Q at code 0, 64, 127, BW = 01 | 1.6 to 2.4 | 1.96, 1.98, 2.01 | 1.96, 2.01, 2.03 | 1.96, 1.97, 1.99 | q |
+| Step response, late over early ringing, BW = 00 | 0.1 | 0.0069 | 0.0032 | 0.0072 | step |
+| THD at 0.5 µA peak | 2% | 1.21% | 1.46% | 1.09% | thd |
+| THD at 1 µA peak (stretch) | 1% | 2.41% | 2.91% | 2.18% | thd |
 
-The logic draws no power in these figures, because d_cosim runs it as an event model. The mismatch
-run and the rows not yet met are listed under Sign-off.
+The mismatch run takes 20 fixed-seed samples at tt. For each it measures the detector offset from a
+transient staircase, finds the code where the detector's decision turns from the sampled lowpass pair
+(computed from AC runs at the tone's odd harmonics), and measures fo at that code in run mode. In
+the CI run 18 samples lie between −2.96% and +0.64%, one misses at −3.45% and one stopped in its
+offset transient, so the row `centre_mismatch` is open. The same bench estimates the noise of one
+detector decision from `.noise` of the whole core, weighted for the sampled pair, at 0.29% to 0.42%
+of fo rms. That is an estimate, because ngspice transients are noiseless.
+
+The logic draws no power in these figures, because d_cosim runs it as an event model.
 
 ## Sign-off
 
@@ -64,7 +72,9 @@ On a machine with ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 PDK unde
 | `make whole` | calibrates the whole circuit at tt and prints the code, the centre error, the calibration time and the power |
 | `make test` | runs the tests of the measurement code and of the logic |
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`.
+`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`. It took
+16 minutes on 8 cores. The cell benches (`cccii`, `dac`, `lsup`, `detector`) hold no row, so
+`signoff run` skips them. Run one with `signoff sim signoff/aurtune.toml cccii --corner tt`.
 
 ## Layout
 
