@@ -150,16 +150,17 @@ def detector_offset(settings, folder):
     return -0.5 * (values[f"step{turn - 1}"] + values[f"step{turn}"])
 
 
+def run_at(settings, code, commands, folder, output, columns):
+    """One run of the sample's netlist at a code, returning the columns it wrote."""
+    benchrun.run_ngspice(deck(settings, "\n".join(set_code(settings, code) + commands)), folder, folder.name)
+    return measure.read_columns(folder / output, columns)
+
+
 def noise_estimate(settings, code, folder):
     """RMS of the sampled pair from .noise between rcal and vload, weighted by 4 sin^2(w T/4), in volts."""
-    control = "\n".join(set_code(settings, code) + [
-        "alter i.xpd.ipd acmag 0",
-        "noise v(xcore.rcal, xcore.vload) Iprobe dec 40 10k 200meg",
-        "setplot noise1",
-        "wrdata noise.txt onoise_spectrum",
-    ])
-    benchrun.run_ngspice(deck(settings, control), folder, "noise")
-    data = measure.read_columns(folder / "noise.txt", 2)
+    data = run_at(settings, code, ["alter i.xpd.ipd acmag 0",
+                                   "noise v(xcore.rcal, xcore.vload) Iprobe dec 40 10k 200meg",
+                                   "setplot noise1", "wrdata noise.txt onoise_spectrum"], folder, "noise.txt", 2)
     freq, density = data[:, 0], data[:, 1]
     weight = 4 * np.sin(2 * np.pi * freq * 0.25 / TONE_HZ) ** 2
     return float(np.sqrt(np.trapezoid(density ** 2 * weight, freq)))
@@ -167,14 +168,8 @@ def noise_estimate(settings, code, folder):
 
 def run_centre(settings, code, folder):
     """Centre and Q after calibration: run mode, half step on, input at the photodiode."""
-    control = "\n".join(set_code(settings, code) + [
-        "alter v.xcal.vdrive dc 0",
-        "alter iprobe acmag 0",
-        "ac dec 60 100k 100meg",
-        "wrdata ac.txt i(v.xbp.vsense)",
-    ])
-    benchrun.run_ngspice(deck(settings, control), folder, "run")
-    data = measure.read_columns(folder / "ac.txt", 3)
+    data = run_at(settings, code, ["alter v.xcal.vdrive dc 0", "alter iprobe acmag 0", "ac dec 60 100k 100meg",
+                                   "wrdata ac.txt i(v.xbp.vsense)"], folder, "ac.txt", 3)
     return measure.bandpass_centre(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
