@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while building the first cut, each with its cause and fix. All of them were found on
-schematic runs at tt unless a corner is named.
+the schematic at tt unless a corner is named, with ``signoff sim`` runs of the project's benches or
+hand-run decks of single cells on 2026-12-24. Figures after a fix that cite CI come from the
+``.ci/run`` of 2026-12-25.
 
 Cell and filter
 ---------------

@@ -7,6 +7,12 @@ reading of the plan later added five cases, listed after the findings. Each row 
 case, its severity, what the design does about it and the test or run that covers it. A row whose
 fix is not built yet says so, and its item stands in ``signoff/pending``.
 
+Every figure here comes from the schematic. Centre, Q, VCE and noise figures that cite CI come from
+``signoff run`` inside ``.ci/run`` on a clean clone on 2026-12-25. Cell figures come from
+``signoff sim signoff/aurtune.toml BENCH --corner CORNER`` with the cell benches on 2026-12-24. The
+delay of the ``delay`` cell and the vref impedance come from hand-run decks of those cells, which are
+not kept as benches. Figures from before a fix name the run of that time and are not rerun.
+
 Findings
 --------
 
@@ -129,7 +135,7 @@ Second reading
    * - 4
      - No block provided the centring that the fo budget relies on.
      - fixed
-     - A ``delay`` cell of four loaded sg13_hv inverters (5.9 ns at tt, 7.3 ns at ss_cold, 4.8 ns at
+     - A ``delay`` cell of four loaded sg13_hv inverters (hand-run deck: 5.9 ns at tt, 7.3 ns at ss_cold, 4.8 ns at
        ff_hot) sits in both the auto-zero and the strobe paths, after the level shifters. Without it
        the whole circuit locked about four codes high, at +1.8% (tt), +2.87% (ss_cold) and +1.21%
        (ff_hot). With it, and with the later noise changes, CI reads −0.46%, −0.72% and −0.84%. The lock

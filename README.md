@@ -50,7 +50,10 @@ transient staircase, finds the code where the detector's decision turns from the
 the CI run 18 samples lie between −2.96% and +0.64%, one misses at −3.45% and one stopped in its
 offset transient, so the row `centre_mismatch` is open. The same bench estimates the noise of one
 detector decision from `.noise` of the whole core, weighted for the sampled pair, at 0.29% to 0.42%
-of fo rms. That is an estimate, because ngspice transients are noiseless.
+of fo rms. That is an estimate, because ngspice transients are noiseless. Note that the replay
+takes the pair at exactly a quarter period from the AC response, so it leaves out the delays that the
+`delay` cell centres. A nominal run of the mismatch bench at tt on 2026-12-24 read −1.08%, where
+`whole` reads −0.46%.
 
 The logic draws no power in these figures, because d_cosim runs it as an event model.
 
