@@ -21,12 +21,15 @@ XMrepsink pcascode sink vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps
 * y side of the loop
 * Self-heating is off on every npn13G2: at 20 uA and 0.8 V it is below 0.2 K, and its limiter
 * returns NaN at zero current, which stops the operating point.
-XQ1 base base y vss npn13G2 Nx=1 selft=0
+* Q1 and Q3 are each two units in parallel, so the pair can be drawn in common centroid.
+XQ1a base base y vss npn13G2 Nx=1 selft=0
+XQ1b base base y vss npn13G2 Nx=1 selft=0
 XM2 gate gate y y sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; gm/ID 20 at 2 uA per the hv PMOS table, well on source
 XMysink gate sink vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches XMsink
 
 * x side of the loop, collector behind a ground-referred cascode
-XQ3 collector base x vss npn13G2 Nx=1 selft=0
+XQ3a collector base x vss npn13G2 Nx=1 selft=0 ; two units, as for Q1
+XQ3b collector base x vss npn13G2 Nx=1 selft=0
 XMcas pmirror vcn collector vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small junction on the collector node
 XM4 nmirror gate x x sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matches XM2
 
@@ -39,15 +42,5 @@ XMtopcas z pcascode pout vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p p
 XMbot nmirror nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short for delay, keeps XM4 saturated at 20 uA
 XMbotout nout nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMbot
 XMbotcas z ncascode nout vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMbot
-
-* wire loads, estimated
-Cw_base base vss 3f
-Cw_gate gate vss 3f
-Cw_pmirror pmirror vss 3f
-Cw_nmirror nmirror vss 3f
-Cw_collector collector vss 2f
-Cw_x x vss 5f
-Cw_y y vss 5f
-Cw_z z vss 5f
 
 .ends cccii

@@ -1,0 +1,450 @@
+#!/usr/bin/env python3
+"""Draw the CCCII+ cell of aurtune for IHP SG13G2 and write build/gds/cccii.gds."""
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KLAYOUT_TECH = os.path.join(PDK, "libs.tech", "klayout")
+KIT_GDS = os.path.join(PDK, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+
+# layers, from libs.tech/klayout/tech/sg13g2.lyp of the kit
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICKOX = (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+PIN = {4: (50, 2)}
+TEXT = {4: (50, 25)}
+BOUNDARY = (189, 0)
+
+# routing pitches
+COLUMN = 1.5          # riser pitch inside a device, wide to keep coupling down
+TRACK = 0.6           # channel track pitch
+TRACK_WIDTH = 0.3     # stays under the 0.39 um wide-metal bound
+GAP = 1.5             # activ to activ inside a row
+WIRE = 0.105          # half width of straps and risers, equal to the via pads
+
+
+# device sizes from the schematic
+
+def read_sizes(path):
+    sizes = {}
+    with open(path) as handle:
+        for line in handle:
+            line = line.split(";")[0].strip()
+            if not line.startswith(("XM", "XQ")):
+                continue
+            fields = line.split()
+            params = dict(f.split("=", 1) for f in fields if "=" in f)
+            name = fields[0][1:]
+            sizes[name] = {"model": fields[5], **params}
+    return sizes
+
+
+# kit cells
+
+def _klayout_library():
+    os.environ.setdefault("KLAYOUT_PATH", KLAYOUT_TECH)
+    import klayout.db as kdb
+    sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python"))
+    sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    return kdb, kdb.Library.library_by_name("SG13_dev")
+
+
+class Kit:
+    def __init__(self, library, workdir):
+        self.library = library
+        self.workdir = workdir
+        self.cache = {}
+        self.kdb = None
+        self.pcells = None
+
+    def pcell(self, kind, **params):
+        name = "cccii_" + kind + "_" + "_".join(
+            f"{key}{re.sub(r'[^0-9a-zA-Z]', 'p', value)}" for key, value in sorted(params.items()))
+        if name in self.cache:
+            return self.cache[name]
+        if self.kdb is None:
+            self.kdb, self.pcells = _klayout_library()
+        kdb = self.kdb
+
+        # one PCell at a time, flattened into a plain cell
+        layout = kdb.Layout()
+        layout.dbu = 0.001
+        declaration = self.pcells.layout().pcell_declaration(kind)
+        variant = layout.cell(layout.add_pcell_variant(self.pcells, declaration.id(), params))
+        flat = layout.create_cell(name)
+        flat.copy_tree(variant)
+        flat.flatten(True)
+        path = os.path.join(self.workdir, name + ".gds")
+        flat.write(path)
+        cell = [c for c in gdstk.read_gds(path).cells if c.name == name][0]
+        self.library.add(cell)
+        self.cache[name] = cell
+        return cell
+
+    def fixed(self, name):
+        if name not in self.cache:
+            kit = gdstk.read_gds(KIT_GDS)
+            top = [c for c in kit.cells if c.name == name][0]
+            for cell in [top] + top.dependencies(True):
+                self.library.add(cell)
+            self.cache[name] = top
+        return self.cache[name]
+
+
+# drawing helpers
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def via(self, level, x, y, lower="h", upper="v"):
+        """Cut of via level 1 to 4 at x, y, with a pad on each metal, h or v for its long side."""
+        self.box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal, direction in ((level, lower), (level + 1, upper)):
+            # Metal2 and up need 0.144 um2, so their pads are 0.75 um long
+            reach = 0.375 if metal > 1 else 0.25
+            if direction == "v":
+                self.box(METAL[metal], x - WIRE, y - reach, x + WIRE, y + reach)
+            else:
+                self.box(METAL[metal], x - reach, y - WIRE, x + reach, y + WIRE)
+
+
+class Terminal:
+    def __init__(self, net, y, x0, x1, column):
+        self.net = net
+        self.y = y
+        self.x0 = x0
+        self.x1 = x1
+        self.column = column
+
+
+class Device:
+    """A placed kit device with one Metal2 strap a terminal."""
+
+    def __init__(self, name, x, y):
+        self.name = name
+        self.x = x
+        self.y = y
+        self.terminals = []
+        self.width = 0.0
+        self.height = 0.0
+
+    def next_x(self):
+        """Left edge for the next device: a gap of active and room for the straps."""
+        straps = max((t.x1 for t in self.terminals), default=self.x)
+        return max(self.x + self.width + GAP, straps + 0.6)
+
+
+def shapes_of(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return sorted(found)
+
+
+def share_columns(nets, terminals, start, pitch=COLUMN):
+    """One riser column for each net of a device, terminals on one net share it."""
+    order = list(dict.fromkeys(nets[t] for t in terminals))
+    return [start + pitch * order.index(nets[t]) for t in terminals]
+
+
+def draw_mos(top, kit, name, size, nets, x, y):
+    """MOS from the kit PCell, gate bar on top, source bar below, drain strap across the middle."""
+    kind = "pmosHV" if "pmos" in size["model"] else "nmosHV"
+    cell = kit.pcell(kind, w=size["w"], l=size["l"], ng=size.get("ng", "1"))
+    top.cell.add(gdstk.Reference(cell, (x, y)))
+    device = Device(name, x, y)
+
+    active = max(shapes_of(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    width, height = active[2] - active[0], active[3] - active[1]
+    strips = [b for b in shapes_of(cell, METAL[1]) if b[3] - b[1] >= height - 1e-6]
+    fingers = [b for b in shapes_of(cell, GATPOLY) if b[3] > height]
+    device.width, device.height = width, height
+
+    # gate bar above the active
+    bar = (height + 0.3, height + 0.66)
+    gx0, gx1 = fingers[0][0], fingers[-1][2]
+    top.box(GATPOLY, x + gx0, y + bar[0], x + gx1, y + bar[1])
+    for finger in fingers:
+        top.box(GATPOLY, x + finger[0], y + finger[3] - 0.01, x + finger[2], y + bar[0] + 0.01)
+        centre = x + (finger[0] + finger[2]) / 2
+        top.box(CONT, centre - 0.08, y + bar[0] + 0.1, centre + 0.08, y + bar[0] + 0.26)
+    top.box(METAL[1], x + gx0, y + bar[0], x + gx1, y + bar[1])
+
+    # source strips down to a bar, drain strips to a Metal2 strap
+    sources, drains = strips[0::2], strips[1::2]
+    sy = -0.58
+    for strip in sources:
+        top.box(METAL[1], x + strip[0], y + sy, x + strip[2], y)
+    top.box(METAL[1], x + sources[0][0], y + sy, x + sources[-1][2], y + sy + 0.28)
+    dy = height / 2
+
+    straps = [("g", y + (bar[0] + bar[1]) / 2), ("d", y + dy), ("s", y + sy + 0.14)]
+    columns = share_columns(nets, [t for t, _ in straps], x + active[0] + 0.1)
+    for (terminal, ystrap), column in zip(straps, columns):
+        if terminal == "g":
+            vias = [x + (f[0] + f[2]) / 2 for f in fingers]
+        elif terminal == "d":
+            vias = [x + (s[0] + s[2]) / 2 for s in drains]
+        else:
+            vias = [x + (s[0] + s[2]) / 2 for s in sources]
+        for xv in vias:
+            top.via(1, xv, ystrap, lower="v" if terminal == "d" else "h", upper="h")
+        x0 = min(vias + [column]) - 0.4
+        x1 = max(vias + [column]) + 0.4
+        top.box(METAL[2], x0, ystrap - WIRE, x1, ystrap + WIRE)
+        device.terminals.append(Terminal(nets[terminal], ystrap, x0, x1, column))
+    return device
+
+
+def draw_npn(top, kit, name, nets, x, y):
+    """Kit npn13G2 with Metal2 straps on collector and base, emitter on its own Metal2."""
+    cell = kit.fixed("npn13G2")
+    top.cell.add(gdstk.Reference(cell, (x, y)))
+    device = Device(name, x, y)
+    device.width, device.height = 6.7, 7.11
+    # Both straps run past the kit cell's own Metal2 on either side, so every unit has the same
+    # straps and its risers get the wide pitch. The emitter riser stays on the emitter's Metal2.
+    columns = {"c": x - COLUMN, "e": x, "b": x + COLUMN}
+    if nets["b"] == nets["c"]:
+        columns["b"] = columns["c"]
+    reach = COLUMN + 0.4
+    for terminal, ystrap in (("c", 1.13), ("b", -1.14)):
+        for xv in (x - 0.6, x + 0.6):
+            top.via(1, xv, y + ystrap, lower="h", upper="h")
+        top.box(METAL[2], x - reach, y + ystrap - WIRE, x + reach, y + ystrap + WIRE)
+        device.terminals.append(Terminal(nets[terminal], y + ystrap, x - reach, x + reach, columns[terminal]))
+    device.terminals.append(Terminal(nets["e"], y, x - 0.9, x + 0.9, columns["e"]))
+    return device
+
+
+def draw_tap(top, kit, kind, net, x, y, length, columns):
+    """ntap1 or ptap1 strip, 1 um high so that NBL.a holds, with risers at the given columns."""
+    cell = kit.pcell(kind, w=f"{length:g}u", l="1u")
+    top.cell.add(gdstk.Reference(cell, (x, y)))
+    device = Device(kind, x, y)
+    device.width, device.height = length, 1.0
+    for column in columns:
+        top.via(1, column, y + 0.5, lower="h", upper="h")
+        device.terminals.append(Terminal(net, y + 0.5, column - 0.375, column + 0.375, column))
+    return device
+
+
+# riser from a strap to the channel track of its net
+
+def riser(top, terminal, track_y, upper):
+    """Upper row: stack to Metal5 and drop to the Metal4 track. Lower row: Metal3 up to it."""
+    x = terminal.column
+    top.via(2, x, terminal.y, lower="h", upper="v")
+    if upper:
+        top.via(3, x, terminal.y, lower="v", upper="v")
+        top.via(4, x, terminal.y, lower="v", upper="v")
+        top.box(METAL[5], x - WIRE, track_y, x + WIRE, terminal.y)
+        top.via(4, x, track_y, lower="h", upper="v")
+    else:
+        top.box(METAL[3], x - WIRE, terminal.y, x + WIRE, track_y)
+        top.via(3, x, track_y, lower="v", upper="h")
+
+
+# placement and wiring
+
+PORTS = ["y", "x", "z", "io", "vcn", "vcp", "vdda", "vss"]
+PROBED = ["base", "collector"]
+
+# upper row: the loop pair in wells of their own (A B A), then the vdda well
+LOOP_PAIR = [
+    ("M2", {"g": "gate", "d": "gate", "s": "y"}),
+    ("M4", {"g": "gate", "d": "nmirror", "s": "x"}),
+    ("M2", {"g": "gate", "d": "gate", "s": "y"}),
+]
+UPPER = [
+    ("Mtop", {"g": "pmirror", "d": "pmirror", "s": "vdda"}),
+    ("Mtopout", {"g": "pmirror", "d": "pout", "s": "vdda"}),
+    ("Mtopcas", {"g": "pcascode", "d": "z", "s": "pout"}),
+    ("Mrep2", {"g": "pcascode", "d": "pcascode", "s": "replica"}),
+    ("Mrep1", {"g": "replica", "d": "replica", "s": "vdda"}),
+    ("Mbase", {"g": "io", "d": "base", "s": "vdda"}),
+    ("Mio", {"g": "io", "d": "io", "s": "vdda"}),
+    ("Mstack", {"g": "io", "d": "ncascode", "s": "vdda"}),
+]
+
+# lower row: the y sink under the loop pair, the npn pair, then the mirrors to z
+LOWER_LEFT = [
+    ("Mysink", {"g": "sink", "d": "gate", "s": "vss"}),
+    ("Msink", {"g": "sink", "d": "sink", "s": "vss"}),
+]
+# The npn pair is in common centroid, Q1 outside and Q3 inside (A B B A). Mcas sits between the Q3
+# units, under the top mirror, because pmirror is the slowest node of the loop and its track must stay short.
+NPN_PAIR = [
+    ("Q1a", {"c": "base", "b": "base", "e": "y"}),
+    ("Q3a", {"c": "collector", "b": "base", "e": "x"}),
+    ("Mcas", {"g": "vcn", "d": "pmirror", "s": "collector"}),
+    ("Q3b", {"c": "collector", "b": "base", "e": "x"}),
+    ("Q1b", {"c": "base", "b": "base", "e": "y"}),
+]
+LOWER_RIGHT = [
+    ("Mbot", {"g": "nmirror", "d": "nmirror", "s": "vss"}),
+    ("Mbotout", {"g": "nmirror", "d": "nout", "s": "vss"}),
+    ("Mbotcas", {"g": "ncascode", "d": "z", "s": "nout"}),
+    ("Mncb", {"g": "ncascode", "d": "ncascode", "s": "sink"}),
+    ("Mrepsink", {"g": "sink", "d": "pcascode", "s": "vss"}),
+]
+
+
+def half(size):
+    """Size of one half of a device split into two wells."""
+    fingers = int(size.get("ng", "1"))
+    width = float(size["w"].rstrip("u")) / 2
+    return {**size, "w": f"{width:g}u", "ng": str(fingers // 2)}
+
+
+def build(schematic, out, workdir):
+    sizes = read_sizes(schematic)
+    library = gdstk.Library("aurtune", unit=1e-6, precision=1e-9)
+    top = Drawing(library.new_cell("cccii"))
+    kit = Kit(library, workdir)
+    devices = []
+
+    # lower row, bottom of active at y = 0
+    x = 3.0
+    lower = []
+    for name, nets in LOWER_LEFT:
+        device = draw_mos(top, kit, name, sizes[name], nets, x, 0.0)
+        lower.append(device)
+        x = device.next_x()
+    left_end = x - GAP
+    x = left_end + 5.0
+    centre = []
+    for name, nets in NPN_PAIR:
+        if name.startswith("Q"):
+            lower.append(draw_npn(top, kit, name, nets, x, 2.5))
+            x += 7.5
+        else:
+            device = draw_mos(top, kit, name, sizes[name], nets, x - 2.5, 0.0)
+            lower.append(device)
+            centre.append((x - 2.5 - 0.8, device.next_x() - GAP + 0.8))
+            x = device.next_x() - GAP + 5.0
+    x += 5.0 - 7.5
+    right_start = x
+    for name, nets in LOWER_RIGHT:
+        device = draw_mos(top, kit, name, sizes[name], nets, x, 0.0)
+        lower.append(device)
+        x = device.next_x()
+    width = x - GAP + 3.0
+
+    # thick oxide over each NMOS group, kept off the npn pair
+    lower_top = max(d.height for d in lower if d.name.startswith("M")) + 0.9
+    top.box(THICKOX, 2.2, -1.2, left_end + 0.8, lower_top)
+    top.box(THICKOX, right_start - 0.8, -1.2, x - GAP + 0.8, lower_top)
+    for x0, x1 in centre:
+        top.box(THICKOX, x0, -1.2, x1, lower_top)
+
+    # substrate tie under the lower row
+    tie_y = -3.2
+    devices.append(draw_tap(top, kit, "ptap1", "vss", 0.5, tie_y, width - 1.0, [1.0, width - 1.0]))
+    devices.extend(lower)
+    lower_height = max(lower_top, 2.5 + 3.78)
+
+    # channel of Metal4 tracks above the lower row
+    nets = sorted({t for _, n in UPPER + LOOP_PAIR + LOWER_LEFT + NPN_PAIR + LOWER_RIGHT for t in n.values()}
+                  | set(PORTS))
+    channel_y = lower_height + 1.5
+    upper_y = channel_y + TRACK * len(nets) + 1.5
+
+    # upper row, heights first so that the well ties line up
+    split = [(name, half(sizes[name]) if name == "M2" else sizes[name], nets_of) for name, nets_of in LOOP_PAIR]
+    upper_top = 0.9 + max(float(size["w"].rstrip("u")) / int(size.get("ng", "1"))
+                          for _, size, _ in split + [(n, sizes[n], m) for n, m in UPPER])
+    ntap_y = upper_y + upper_top + 0.5
+
+    # loop pair, one well for each half of M2 and one for M4
+    x = 3.0
+    for name, size, nets_of in split:
+        device = draw_mos(top, kit, name, size, nets_of, x, upper_y)
+        left, right = x, max(x + device.width, device.next_x() - GAP)
+        top.box(PSD, left - 0.3, upper_y - 0.8, right + 0.3, upper_y + upper_top)
+        tie = draw_tap(top, kit, "ntap1", nets_of["s"], left - 1.6, ntap_y, right - left + 3.2,
+                       [left - 1.1, right + 1.1])
+        top.box(NWELL, left - 2.4, upper_y - 1.6, right + 2.4, ntap_y + 1.8)
+        devices.extend([device, tie])
+        x = right + 2.4 + 2.0 + 2.4
+
+    # vdda well
+    well_start = x
+    for name, nets_of in UPPER:
+        device = draw_mos(top, kit, name, sizes[name], nets_of, x, upper_y)
+        devices.append(device)
+        x = device.next_x()
+    well_end = x - GAP
+    top.box(PSD, well_start - 0.3, upper_y - 0.8, well_end + 0.3, upper_y + upper_top)
+    devices.append(draw_tap(top, kit, "ntap1", "vdda", well_start - 1.6, ntap_y,
+                            well_end - well_start + 3.2, [well_start - 1.1, well_end + 1.1]))
+    top.box(NWELL, well_start - 2.4, upper_y - 1.6, well_end + 2.4, ntap_y + 1.8)
+    width = max(width, well_end + 2.4 + 0.6)
+    height_top = ntap_y + 1.8 + 0.5
+    top.box(THICKOX, 0.4, upper_y - 1.6, width - 0.4, ntap_y + 1.8)
+
+    # tracks ordered by where their terminals sit, so that the risers stay short
+    side = {net: [] for net in nets}
+    for device in devices:
+        for terminal in device.terminals:
+            side[terminal.net].append(1.0 if device.y >= upper_y - 1e-6 else 0.0)
+    order = sorted(nets, key=lambda net: (sum(side[net]) / len(side[net]) if side[net] else 0.5, net))
+    track = {net: channel_y + TRACK * k for k, net in enumerate(order)}
+
+    # risers and tracks
+    reach = {}
+    for device in devices:
+        upper_device = device.y >= upper_y - 1e-6
+        for terminal in device.terminals:
+            riser(top, terminal, track[terminal.net], upper_device)
+            span = reach.setdefault(terminal.net, [terminal.column, terminal.column])
+            span[0] = min(span[0], terminal.column)
+            span[1] = max(span[1], terminal.column)
+    for net, y in track.items():
+        x0, x1 = reach.get(net, [width / 2 - 1.0, width / 2 + 1.0])
+        x0, x1 = x0 - 0.4, max(x1 + 0.4, x0 + 1.2)
+        top.box(METAL[4], x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+        if net in PORTS:
+            top.box(PIN[4], x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
+            top.cell.add(gdstk.Label(net, (x0 + 0.2, y), layer=PIN[4][0], texttype=PIN[4][1]))
+        elif net in PROBED:
+            top.cell.add(gdstk.Label(net, (x0 + 0.2, y), layer=TEXT[4][0], texttype=TEXT[4][1]))
+
+    top.box(BOUNDARY, 0.0, tie_y - 0.5, width, height_top)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    library.write_gds(out)
+    area = width * (height_top - tie_y + 0.5)
+    print(f"cccii: {width:.2f} x {height_top - tie_y + 0.5:.2f} um, {area:.0f} um2 -> {out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", default=os.path.join(ROOT, "cells", "cccii.spice"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "cccii.gds"))
+    args = parser.parse_args()
+    with tempfile.TemporaryDirectory() as workdir:
+        build(args.schematic, args.out, workdir)
+
+
+if __name__ == "__main__":
+    main()
