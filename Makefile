@@ -1,8 +1,8 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 
-.PHONY: all setup gmid cosim test whole signoff clean
-all: setup gmid cosim
+.PHONY: all setup gmid cosim test whole replay-check signoff crossings clean
+all: setup gmid cosim layout
 
 setup: build/setup.stamp
 
@@ -31,8 +31,30 @@ test: all
 whole: all
 	signoff sim signoff/aurtune.toml whole --corner tt
 
+# whole transient against the mismatch replay on samples of a mismatch run, outside CI:
+# signoff sim signoff/aurtune.toml mismatch --corner tt --samples 20 --out $(REPLAY_RUN)
+REPLAY_RUN ?= build/signoff/aurtune
+REPLAY_SAMPLES ?= 3 6 8
+replay-check: all
+	$(PYTHON) tools/replay_check.py --source $(REPLAY_RUN)/spec/mismatch --samples $(REPLAY_SAMPLES)
+
 signoff: all
 	signoff run signoff/aurtune.toml
+
+# crossings of the ranges, outside CI: each block's shortest bench, then the whole circuit
+CROSSINGS ?= ss_cold_high,ff_hot_low,ff_hot_passives_wcs,ss_cold_passives_bcs,tt_hot_cap_wcs
+crossings: all
+	signoff sim signoff/crossings/crossings.toml cccii dac lsup detector highpass zcompliance q step startup loops \
+	  --corner $(CROSSINGS) --out build/crossings/short
+	signoff sim signoff/crossings/crossings.toml whole --corner $(CROSSINGS) --out build/crossings/whole
+
+# the drawn CCCII+ cell and the two kit rules our script measures on it
+.PHONY: layout rules
+layout:
+	$(PYTHON) layout/cccii.py --out build/gds/cccii.gds
+
+rules: layout
+	$(PYTHON) tools/kitrules.py build/gds/cccii.gds
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ cccii cell bench: Rx*Io, alpha, delays, Z resistance and npn VCE
 Vdda vdda 0 {vdd}
 Iref 0 iref 10u
 Rref iref 0 10meg
-Xbias iref vref vdump vload vcn vcp ib_dac ib_in ib_c5 ib_tone ib_det vdda 0 bias
+Xbias iref vref vdump vload vcn vcp ib_dac ib_in ib_c5 ib_tone ib_det ib_block hold vdda 0 bias
 * bias sinks into a fixed load
 Vsinks sinks 0 {vdd-0.8}
 Vdac sinks ib_dac 0
@@ -14,6 +14,7 @@ Vin sinks ib_in 0
 Vc5 sinks ib_c5 0
 Vtone sinks ib_tone 0
 Vdet sinks ib_det 0
+Vblock sinks ib_block 0
 
 * cell under test, bias current sunk out of io
 Xdut y x z io vcn vcp vdda 0 cccii

@@ -3,7 +3,7 @@
 .include $ROOT/cells/biquad.spice
 .include $ROOT/cells/core.spice
 
-Xcore iin lp bp hp iref code0 code1 code2 code3 code4 code5 code6 bw0 bw1 tone az strobe cal sign vdda vddd 0 core
+Xcore iin lp bp hp iref code0 code1 code2 code3 code4 code5 code6 bw0 bw1 tone az strobe cal done sign vdda vddd 0 core
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -29,4 +29,5 @@ Xtone tone 0 logicdrive level=0
 Xaz az 0 logicdrive level=0
 Xstrobe strobe 0 logicdrive level=0
 Xcal cal 0 logicdrive level=0
+Xdone done 0 logicdrive level={vddd}
 

@@ -32,7 +32,7 @@ def transient_deck(settings):
     outputs = from_logic.strip("[]").split()
     drivers = "\n".join(f"Rdrive_{pin} {pin}_drv {pin} 1k" for pin in outputs if pin != "half")
     return benchrun.preamble(settings, "aurtune whole circuit, calibration and run mode") + f"""
-Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bwo0 bwo1 tone az strobe cal sign vdda vddd 0 core
+Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bwo0 bwo1 tone az strobe cal done sign vdda vddd 0 core
 
 * supplies and the reference current ramp in 1 us
 Vdda vdda 0 pwl(0 0 1u {vdd})
@@ -78,7 +78,7 @@ set num_threads=1
 * At ff_hot the step of Rcal and the detector onto VLOAD, when calibration starts, stopped the run
 * with 'timestep too small'; more iterations a step and a 2 ns step limit get through it.
 option itl4=100
-save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp {' '.join(sorted(set(node for pair in NPN for node in pair)))}
+save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp xcore.zin xcore.xhighpass.lowpass {' '.join(sorted(set(node for pair in NPN for node in pair)))}
 tran 2n {STOP_US}u
 wrdata vce.txt {' '.join(f"v({collector})-v({emitter})" for collector, emitter in NPN)}
 meas tran done_at when v(done)={vddd / 2} rise=1
@@ -88,6 +88,11 @@ meas tran idda avg vdda#branch from={POWER_FROM_US}u to={STOP_US}u
 meas tran iddd avg vddd#branch from={POWER_FROM_US}u to={STOP_US}u
 let power = -(idda * {vdd} + iddd * {vddd}) * 1e3
 echo "power_mw = $&power"
+* highpass lowpass node against the average of its input over the last four tone periods
+meas tran highpass_in avg v(xcore.zin) from={POWER_FROM_US}u to={STOP_US}u
+meas tran highpass_lowpass avg v(xcore.xhighpass.lowpass) from={POWER_FROM_US}u to={STOP_US}u
+let highpass_settle = (highpass_lowpass - highpass_in) * 1e3
+echo "highpass_settle_mv = $&highpass_settle"
 """ + "\n".join(f"meas tran level{bit} find v(code{bit}) at={STOP_US}u\necho \"level{bit} = $&level{bit}\""
                  for bit in range(7)) + """
 .endc
@@ -102,7 +107,7 @@ def main():
     folder = settings["dir"]
 
     values = benchrun.figures(benchrun.run_ngspice(transient_deck(settings), folder, "transient"))
-    for name in ["cal_time_us", "power_mw"] + [f"level{bit}" for bit in range(7)]:
+    for name in ["cal_time_us", "power_mw", "highpass_settle_mv"] + [f"level{bit}" for bit in range(7)]:
         if name not in values:
             raise BenchError(f"transient printed no {name}")
     levels = [values[f"level{bit}"] for bit in range(7)]
@@ -126,6 +131,7 @@ def main():
     print(f"code = {code}")
     print(f"cal_time_us = {values['cal_time_us']:.4f}")
     print(f"power_mw = {values['power_mw']:.4f}")
+    print(f"highpass_settle_mv = {values['highpass_settle_mv']:.4f}")
     print(f"fo_error_pct = {measure.worst_signed(errors):.4f}")
 
 

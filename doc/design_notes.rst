@@ -119,3 +119,191 @@ Whole transient stopped at ff_hot when calibration started
    tolerance stopped with 'timestep too small'. A looser ``reltol=2e-3`` got through it but stopped
    at ss_cold on the input cell instead. The transient of the ``whole`` bench now keeps the default
    tolerance and runs with 100 iterations a step and a 2 ns step limit.
+
+Start-up and supply
+-------------------
+
+These were found with ``benches/startup.py`` (the ``startup`` bench) and hand-run decks of the whole
+core with the logic held in reset, on the schematic.
+
+The cells had no Io for 0.8 µs after the supply
+   The DAC reference diode carries about 9 pF of gate, and the 10 µA of ``ib_dac`` alone took until
+   0.8 µs after a 1 µs ramp to pull it down (tt). The filter cells sat unbiased meanwhile, so N1 and
+   N2 were at 0.84 V and 0.35 V 1.8 µs into the run and still settling at reset release. When Io
+   arrived, c1's npn13G2 reached 1.51 V VCE. A start-up circuit in ``bias`` now senses the DAC with
+   64 copies of its unit stack. Until the DAC carries about a quarter of its current, the signal
+   ``starting`` adds about 80 µA to ``ib_dac``. With a 1 µs ramp the cells now get Io 0.1 µs after the
+   supply, and N1 and N2 sit within 12 mV and 16 mV of their operating point at reset release.
+
+VREF overshot to 2.4 V while the supply ramped
+   The vref follower's current source has its gate behind 540 kΩ with 1 pF to vdda, so the ramp kept
+   that source off. The drive node then floated low, the push device turned fully on and took vref
+   towards vdda. While ``starting`` is high the drive nodes of all three followers are now held at
+   vdda, and a switch across the 540 kΩ holds the source gate on pbias. The outputs follow the gate
+   string, whose 1 pF is split between vdda and vss in the ratio of the string, so it tracks the
+   ramp instead of lagging it by 0.4 µs.
+
+npn13G2 reached 1.69 V VCE on a 0.1 µs ramp, ff_hot
+   vcn came up with the supply, so the cell collectors sat near 2 V while N1 was still at 0.4 V when
+   Io arrived. vcn was then held at vss while ``starting`` was high, which gave 1.02 V. That hold has
+   since been removed again, because the precharge below keeps N1 at vref instead.
+
+The entries below come from ``signoff sim`` runs on 2026-12-25, with the extracted cccii in the six
+cell positions, and from transients of the ``startup`` deck saving more nodes. The bench's reference
+is now the settled operating point in reset (code 64, ``cal`` and ``done`` low), because that is the
+state the core waits in until reset release, and the bench fails if ``hold`` is not low there.
+Figures before a fix come from the ``startup`` runs in ``build/signoff_startup3_base_<corner>`` (bias
+and core as they stood before these changes), figures after it from the final ``startup`` runs in
+``build/signoff_startup3_final_<corner>``, and from the ``whole`` runs in
+``build/signoff_startup3_<corner>``.
+
+Start-up sequence
+   Bias now has two start-up states. ``starting`` is high until the DAC carries about a quarter of
+   its current, as before. The new output ``hold`` stays high after that until ``stacked`` shows that
+   the pbias diode carries 80% of its current, which needs vdda near 2.5 V at ss_cold. The signals act
+   as follows.
+
+   ===========================  =========  ====================================================
+   Action                       Signal     Reason
+   ===========================  =========  ====================================================
+   kick into ``ib_dac``         starting   Io for the cells soon after the supply
+   follower drives at vdda      starting   push devices off while the follower sources start
+   vref gate filter bypassed    hold       source gate follows pbias while pbias still moves
+   fast gate string on          hold       follower gate on its DC value within 50 ns
+   vref 2 kΩ shorted            hold       precharge of C1 not slowed by the filter
+   N1, N2 and IIN tied to vref  hold       filter and input cell start at their operating point
+   ===========================  =========  ====================================================
+
+   In normal operation every switch on ``hold`` is an NMOS with its gate at vss or a PMOS with its
+   gate at vdda. The precharge switches see a few millivolts across them, so we expect only junction
+   leakage of a few pA at ff_hot. By estimate they add a few femtofarads to each node, under 0.1% of
+   C2, which calibration takes up, and release under 10 fC, about 3 mV on N2, which the loop removes
+   well before reset release. Neither estimate has its own simulation. The ``stacked`` comparator draws
+   2 µA all the time, and the fast string about 18 µA while ``hold`` is high only.
+
+N2 was 1.14 V off at reset release on a 0.1 µs ramp, ss_cold
+   The cells started with N1 near 0 V, and charging C1 (35.5 pF) through c1 and c4 drove N2 towards
+   vdda, so the filter was still ringing 1 µs after the ramp (``startup`` before the fix: 1143 mV at
+   ss_cold, 30 mV at ff_hot and 69 mV at tt). NMOS switches in ``core`` now tie N1 and N2 to vref
+   while ``hold`` is high. The figures are now 3.95 mV, 6.89 mV and 1.81 mV.
+
+VREF overshot by 511 mV on a 3 µs ramp, ss_cold
+   ``starting`` cleared at 1.6 V of vdda. The pbias and vcp diodes had no headroom until about
+   2.5 V, so pbias kept falling behind vdda, and the 540 kΩ source-gate filter lagged it by up to
+   0.3 V. The vref follower lost its source current, and its push device took vref up (``startup``
+   before the fix). The bypass of that filter now follows ``hold``, and the overshoot is 0 mV on
+   that ramp. The worst case is now ff_hot on the 0.1 µs ramp at 17.4 mV.
+
+VREF was 25 mV low at reset release after a 0.1 µs ramp, tt
+   The follower gate string settles with about 0.4 µs, and its 1 pF is split in the ratio of its
+   resistors (0.62 of vdda), while its DC value also carries the replica VGS (0.73 of vdda at tt). The
+   gate therefore started 0.26 V low and was still 30 mV low at reset release. vref was 25 mV low,
+   and N1 followed it (79 mV off in ``startup`` before the fix). A copy of the string at a tenth of
+   the resistance now drives the gate through a transmission gate while ``hold`` is high. Its bottom
+   switch leaves it without current afterwards.
+
+The precharge of C1 crept up for microseconds
+   With the follower drives held at vdda until ``hold`` cleared, vref was a bare source follower
+   behind 2 kΩ, and N1 and vref were still 0.15 V below their settled value when the precharge let
+   go (tt, 0.1 µs ramp). The drives are now released with ``starting``, so the follower loop supplies
+   the charge, and an NMOS shorts the 2 kΩ while ``hold`` is high.
+
+The first headroom sense never cleared at ss_cold
+   A 0.8 µm wide NMOS copy of iref against a 2 µm PMOS copy of pbias left ``stacked`` at 0.58 V, so
+   ``hold`` stayed high. The sense is now one finger of the pbias diode (2.5 µA) against a 2 µm copy of
+   iref (2 µA).
+
+The vcn hold left the cells unbiased after ``hold`` cleared
+   vcn recovers through its string in about 0.3 µs, so with vcn held at vss until ``starting``
+   cleared the cells could not hold N1 when the precharge let go, and N1 fell by 0.1 V (tt,
+   0.1 µs ramp). The vcn hold is removed, since N1 no longer starts low.
+
+Input cell npn13G2 reached 1.53 V VCE on a 3 µs ramp, ss_cold
+   The cascoded sinks of ``bias``, ``ib_in`` among them, carry no current until the pbias stack has
+   headroom. Until then the photodiode's 2 µA pulled IIN to −0.7 V, and once vcn was no longer held,
+   the input cell's collector came up against it. IIN is now tied to vref while ``hold`` is high as
+   well.
+
+c1's npn13G2 reached 1.511 V VCE in the whole run, tt
+   In the CI run of ``whole`` the peak was on c1 during power-up, while the filter nodes still
+   charged. With the precharge the largest VCE over the whole run is 0.85 V at tt, 1.36 V at ss_cold
+   (detector pair) and 0.93 V at ff_hot. In the ``startup`` bench it is 0.85 V, 1.36 V and 1.19 V.
+
+Mismatch replay
+---------------
+
+The ``mismatch`` bench replays the calibration on each sample's own core. An AC search on the
+lowpass pair places the first codes, an up and a down staircase into Rcal gives the detector's
+offset and hysteresis, and a transient with the tone, the auto-zero and the strobe running reads the
+pair at two or three neighbouring codes until the decision turns between two of them. The selected
+code is then measured in run mode at −2, 0 and +2 µA, as in ``whole``. The pair is read at the latch
+input just as the strobe fires and is referred back to the Rcal step through the staircase's line,
+so it carries the tone switch, the level shifters, the ``delay`` cell, the Rcal pole and the
+preamp's lag. The replay differs from the circuit in these points:
+
+* The tone, auto-zero, strobe and code bits are bench pulses through 1 kΩ with 200 ps edges, as the
+  logic's bridges in ``whole``, and the code steps by one code with four tone periods a code, where
+  the search steps by up to 32 codes. The residue of a one-code step is about 15 µV, or 0.01 code.
+* The AC search, the staircase and the noise run hold the tone low and cancel its 1.5 µA sink with a
+  bench source into N1, so N1 carries the tone's nominal average of zero.
+* Transients are noiseless, so a lock within the noise of a decision of the next code can land on
+  either code in the circuit.
+
+Replay was biased low
+   The former replay held the tone switch static, which put 1.5 µA of DC on N1 in its AC runs, took
+   the pair at exactly ±T/4 and measured run mode at 0 µA only. In CI it chose codes 68, 48, 42, 62
+   and 56 for seeds 6, 3, 7, 8 and 16, where ``whole`` with the same mismatch chose 71, 50, 44, 61
+   and 58. The bench now reads the pair from the tone transient and reports the worst of the three
+   averages. The AC search, even with N1 at the tone's average, still locks one to two codes below
+   the tone transient, so it only places the first transient (``ac_code`` and ``lock_code`` are
+   both printed).
+
+Offset staircase could not be read
+   The single upward staircase of seed 11 decided F F F F F F F T F T T T T T T T in CI. The bench
+   now runs an upward and a downward staircase of nine 120 µV steps from −480 to +480 µV, each
+   decision after its own auto-zero, and reads each threshold by counting the low decisions. A
+   decision against its side is accepted within 70 µV of the threshold and fails the run farther
+   out, as does a threshold without a clean decision beyond that band on both sides. The offset is
+   the mean of the two thresholds and the hysteresis their difference, which is printed in steps of
+   120 µV. A first range of −400 to +300 µV in 100 µV steps left the threshold at its upper end
+   (+150 to +300 µV) in four samples.
+
+Staircase stopped with 'timestep too small'
+   With the default tolerance and a 2 ns step limit, seed 1 stopped on the preamp's npn13G2 as a
+   strobe fired. ``reltol=1e-4`` got through it at 1.6 times the time, and ``trtol=1`` at 1.4 times.
+   ``method=trap`` ran in half the time but read a latch gain of −71 against −50 and flipped two
+   decisions, so it is not used. Every transient of the bench runs at the default tolerance first and
+   again at ``reltol=1e-4`` when it stops, and prints which one it used (``stair_reltol``,
+   ``tone_reltol``). In the 20-sample run of the bench the staircase of seeds 4 and 9 and the tone
+   transient of seeds 12 and 16 needed the second run, and every second run went through.
+
+Replay takes over 5 minutes a sample
+   A sample took 290 to 530 s in the 20-sample run (about 320 s without a second run): 45 s for the
+   seven AC operating points, 150 s for the 10.5 µs staircase, 105 s for the 7 µs tone transient and
+   20 s for run mode and noise. The transients run at about 14 s a µs with the input highpass and the
+   extracted cccii. This is not fixed yet. The staircase range and the AC search are the first places
+   to cut.
+
+Input highpass
+--------------
+
+These were found with ``signoff sim`` runs of ``q``, ``highpass`` and ``whole`` at tt on
+2026-12-25, on the schematic with the first forms of the ``highpass`` cell.
+
+The input never reached the filter
+   The first wiring gave the steering ``doneh`` where it takes ``cal``, so after calibration the
+   input went to VDUMP and the bandpass gain from IIN was 0.003 instead of 0.5 (``q``). The steering
+   now gets ``doneb`` on its ``cal`` pin.
+
+The centre stepped at CAL_DONE
+   In the reviewed form the highpass input was dumped during calibration, so at CAL_DONE the direct
+   copy took the whole input DC at once while the 32 kHz lowpass still held its calibration value.
+   The review worked out 2% of fo still left 20 µs after reset release for a part with 3.3 µA of
+   input DC. The highpass now takes the input at all times and its output is steered instead, with
+   the corner raised to 100 kHz so that the lowpass settles from power-up well before CAL_DONE.
+   ``whole`` reads the lowpass node 0.14 mV from the input average at the end of the run (tt).
+
+q rejected the response as not a bandpass
+   With the corner at up to 174 kHz (ff_hot) the response from IIN rises almost two decades a decade
+   at 100 kHz, where every sweep started, and the extractor refused it. The sweeps of ``q``, ``whole``, ``thd`` and
+   ``mismatch`` now start at 300 kHz, where the bandpass alone sets the slope.

@@ -147,6 +147,142 @@ Second reading
      - ``whole`` repeats the AC at −2, 0 and +2 µA at the final code and reports the signed error of
        largest magnitude as fo_error_pct.
 
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by rerunning the benches of a clean clone with one change each and by
+reading the netlists and the ``whole`` waveforms. Its six measured faults and what became of them
+are below. Where a figure names a mismatch seed, note that the seed redraws a different part once
+the netlist has changed, because a sample is its seed together with the order of the devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The photodiode average moved a mismatched part's centre by up to about 1% per µA. ``whole``
+       with the draws of CI samples 6, 3 and 7 read −3.73, −3.38 and −3.11% at +2 µA. The average
+       and the input cell's Z offset (1.30 µA in sample 6) reached N1 only in run mode, where the
+       calibration could not see them.
+     - high
+     - The input now passes through the ``highpass`` cell and reaches N1 only after CAL_DONE (see
+       the input highpass review below). ``whole`` with the mismatch libraries at seeds 6, 3, 8, 7
+       and 16 (``benches/whole.py`` run by hand with a sample header, on the schematic with the
+       first highpass sizing, 2026-12-25) reads +0.53, −0.29, −0.31, −0.91 and +0.27% at the worst
+       of −2, 0 and +2 µA, and the three averages differ by at most 0.08% in each part.
+     - ``mismatch`` (row centre_mismatch); ``highpass`` (rows highpass_leak, highpass_input_low and
+       highpass_input_high); ``whole`` at every corner.
+   * - 13
+     - The mismatch replay held the tone static (1.5 µA of DC on N1), sampled the pair at exactly
+       ±T/4 and read run mode at 0 µA only, so it chose codes two or three below the whole circuit.
+     - high
+     - REPLAY_FIX
+     - REPLAY_COVER
+   * - 14
+     - VREF overshot to 2.4 V while the supply ramped, N1 and N2 were still settling at reset release,
+       and c1's npn13G2 reached 1.511 V during power-up.
+     - high
+     - STARTUP_FIX
+     - ``startup`` (rows startup_n1, startup_n2, startup_vref, startup_npn_vce) at every corner for a
+       0.1 µs and a 3 µs ramp; ``loops`` (row bias_loops); ``whole`` (row npn_vce).
+   * - 15
+     - At tt, 85 C and cap wcs the ``whole`` transient stopped with 'timestep too small' on the input
+       cell's Q1 when the steering switched.
+     - medium
+     - The steering was already make-before-break, because the level shifter moves ``cal`` and
+       ``calb`` in the right order. The case did not repeat with the first-cut bias (code 99,
+       −1.53%), and the start-up changes remove the large step at N1 that the steering met.
+     - CROSSING_TT
+   * - 16
+     - At ff, 85 C and VDDA 3.0 V the centre read −2.82% at +2 µA against −0.84% at 3.6 V.
+     - medium
+     - With the start-up changes the same crossing read −0.55% at 0 µA and −1.07% at +2 µA
+       (``whole``, code 66), before the highpass. The cause was not isolated. A filter still settling
+       when calibration starts is the likely one, and it no longer happens.
+     - CROSSING_FF
+   * - 17
+     - The offset staircase of sample 11 turned twice (F F F F F F F T F T T T T T T T) and the row
+       could not be read.
+     - medium
+     - OFFSET_FIX
+     - ``mismatch`` prints the offset and its hysteresis per sample.
+
+Review of the input highpass
+----------------------------
+
+The ``highpass`` cell is a change of architecture, so it was reviewed before it was built by one
+reviewer who had only the specification, the plan and the first form of the change (the note
+'Input highpass'). The reviewer worked the cases by hand and with decks of the cell alone. The change was
+then revised as below before it went into ``core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The input node (NMOS diode 2/4 at 3.7 to 12.3 µA) spans 0.92 to 1.27 V at ff, 85 C, below the
+       VREF ± 0.3 V over which the plan holds the Z compliance.
+     - high
+     - The input cell's Z was measured. It delivers ±4.3 µA within 0.1 µA from 0.80 to 2.29 V at
+       ss_cold, 0.71 to 2.6 V at tt and 0.63 to 2.6 V at ff_hot. The diode is now 2/8, which puts the
+       input node at 1.12 to 1.66 V over every corner and crossing.
+     - ``zcompliance`` (rows z_compliance_low and z_compliance_high); ``highpass`` (rows
+       highpass_input_low and highpass_input_high).
+   * - H2
+     - At CAL_DONE the direct copy stepped by the input's DC while the lowpass still held the
+       calibration value, so a part with 3.3 µA of input DC was 2% off at 20 µs after reset release.
+     - medium
+     - The highpass is now fed at all times and its output is steered, so its lowpass has settled to
+       the input average long before CAL_DONE and nothing steps. The corner moved from 32 kHz to
+       100 kHz at tt (62 kHz at ss_cold), which gives at least seven time constants from power-up to
+       CAL_DONE.
+     - ``whole`` prints highpass_settle_mv, the lowpass node against the average of the input node
+       over the last four tone periods.
+   * - H3
+     - The direct copy's cascode bias was not given, and a 2/4 cascode at 1.8 V moved the residual by
+       0.4 to 0.6 µA between calibration and run.
+     - medium
+     - The cell has no cascodes. Its copies are long devices (NMOS 2/8, PMOS 8/4) whose output
+       resistance of 17 to 30 MΩ at 8 µA holds the leak of the input's DC to 0.05 to 0.41% over
+       corners and crossings.
+     - ``highpass`` (row highpass_leak).
+   * - H4
+     - The residual is not exactly the same in calibration and in run mode (±150 nA at the extremes
+       of the input range in 200 samples).
+     - low
+     - The output is now dumped during calibration, so the whole residual is left uncalibrated. It is
+       booked at ±0.3 µA, or ±0.3% of fo at the mismatch slope of 1% per µA. Its systematic part is
+       20 to 52 nA over corners.
+     - ``mismatch`` and ``whole`` with mismatch seeds.
+   * - H5
+     - The −0.4% centring of the fo budget was set against the one-sided return-to-run shift, which the
+       highpass removes.
+     - low
+     - Dropped from the budget. The circuit never had a separate centring term beyond the ``delay``
+       cell.
+     - ``whole`` fo_error_pct at every corner.
+   * - H6
+     - Supply current, resistor length and time constant were misstated.
+     - low
+     - Corrected in the note 'Input highpass': four legs of 8 µA (0.11 mW), 310 µm of rhigh for 1 MΩ, and
+       the corner per corner from the ``highpass`` bench.
+     - ``highpass`` (corner_khz).
+
+The reviewer also found sound: the PMOS output's headroom at ss, −40 C and 3.0 V, the output
+resistance on N1, the input range against the 8 µA bias, the mode changes, the absence of any loop
+or self-bias, THD at the highpass output (0.62% second harmonic at 1 µA peak), the tone
+rectification (12 to 30 nA), the noise on N1 and the area.
+
 Bench run times
 ---------------
 

@@ -100,7 +100,8 @@ Xpd iin 0 photodiode average={average_ua}u
 .control
 set num_threads=1
 set wr_singlescale
-ac dec 60 100k 100meg
+* The sweep starts above the input highpass corner (62 to 174 kHz), where the bandpass alone rises.
+ac dec 60 300k 100meg
 wrdata ac.txt i(v.xbp.vsense)
 .endc
 .end

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Power-up of the whole core with the logic held in reset: filter nodes at reset release and npn13G2 VCE."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np
+
+import benchrun
+import measure
+from benchrun import COSIM, BenchError
+from whole import CODE_BITS, NPN
+
+# supply ramps, fast and slow; reset is released a fixed time after each, as in the whole bench
+RAMPS_US = [0.1, 3.0]
+HOLD_US = 1.0
+AFTER_US = 1.5
+RESET_CODE = 64
+AVERAGE_UA = 2.0
+FILTER = ["xcore.n1", "xcore.n2", "xcore.vref"]
+
+
+def label(ramp):
+    return f"{ramp:g}".replace(".", "u") + ("" if "." in f"{ramp:g}" else "u")
+
+
+def operating_point(settings, folder):
+    """Settled filter nodes in the reset state (code 64, cal and done low), supplies up."""
+    vddd = settings["vddd"]
+    code_levels = "\n".join(f"Xcode{bit} code{bit} 0 logicdrive level={vddd * ((RESET_CODE >> bit) & 1)}"
+                            for bit in range(7))
+    deck = benchrun.preamble(settings, "aurtune start-up, settled operating point in reset") + f"""
+Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bw0 bw1 tone az strobe cal done sign vdda vddd 0 core
+
+* supplies
+Vdda vdda 0 {settings['vdd']}
+Vddd vddd 0 {vddd}
+
+* pins
+Xiref iref 0 irefsource
+Xlp lp 0 outload
+Xbp bp 0 outload
+Xhp hp 0 outload
+Xpd iin 0 photodiode average={AVERAGE_UA}u
+
+* logic outputs as they are held in reset
+{code_levels}
+Xbw0 bw0 0 logicdrive level={vddd}
+Xbw1 bw1 0 logicdrive level=0
+Xtone tone 0 logicdrive level=0
+Xaz az 0 logicdrive level=0
+Xstrobe strobe 0 logicdrive level=0
+Xcal cal 0 logicdrive level=0
+Xdone done 0 logicdrive level=0
+
+.options method=gear rshunt=1e11
+.control
+set num_threads=1
+op
+let hold = v(xcore.hold)
+echo "hold = $&hold"
+""" + "\n".join(f"let settled{index} = v({node})\necho \"settled{index} = $&settled{index}\""
+                for index, node in enumerate(FILTER)) + """
+.endc
+.end
+"""
+    values = benchrun.figures(benchrun.run_ngspice(deck, folder, "op"))
+    missing = [node for index, node in enumerate(FILTER) if f"settled{index}" not in values]
+    missing += [] if "hold" in values else ["xcore.hold"]
+    if missing:
+        raise BenchError("operating point printed no value for " + ", ".join(missing))
+    # a reference taken with the precharge on would pin n1 and n2 to vref
+    if values["hold"] > settings["vdd"] / 2:
+        raise BenchError(f"start-up hold is still high ({values['hold']:.3f} V) in the settled operating point")
+    return [values[f"settled{index}"] for index in range(len(FILTER))]
+
+
+def transient_deck(settings, ramp):
+    vdd, vddd = settings["vdd"], settings["vddd"]
+    release = ramp + HOLD_US
+    to_logic = "[bw1 bw0 sign rst_n clk]"
+    from_logic = "[done cal strobe az tone half bwo1 bwo0 " + " ".join(reversed(CODE_BITS)) + "]"
+    digital = lambda pins: "[" + " ".join("d" + pin for pin in pins.strip("[]").split()) + "]"
+    outputs = from_logic.strip("[]").split()
+    drivers = "\n".join(f"Rdrive_{pin} {pin}_drv {pin} 1k" for pin in outputs if pin != "half")
+    nodes = sorted(set(node for pair in NPN for node in pair))
+    return benchrun.preamble(settings, f"aurtune start-up, {ramp} us supply ramp") + f"""
+Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bwo0 bwo1 tone az strobe cal done sign vdda vddd 0 core
+
+* supplies and the reference current ramp together
+Vdda vdda 0 pwl(0 0 {ramp}u {vdd})
+Vddd vddd 0 pwl(0 0 {ramp}u {vddd})
+Iref 0 iref pwl(0 0 {ramp}u 10u)
+Rref iref 0 10meg
+
+* pins
+Xlp lp 0 outload
+Xbp bp 0 outload
+Xhp hp 0 outload
+Xpd iin 0 photodiode average={AVERAGE_UA}u
+
+* clock, reset and bandwidth through 50 Ohm with 200 ps edges
+Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 62.3n 125n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {release}u 0 {release + 0.0002}u {vddd})
+Rrst rst_src rst_n 50
+Vbw0 bw0_src 0 {vddd}
+Rbw0 bw0_src bw0 50
+Vbw1 bw1_src 0 0
+Rbw1 bw1_src bw1 50
+Cpins clk 0 5f
+Crst rst_n 0 5f
+
+* logic through d_cosim, driving the core through 1 kOhm
+Ain {to_logic} {digital(to_logic)} tologic
+.model tologic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
+Alogic {digital(to_logic)} {digital(from_logic)} calctrl
+.model calctrl d_cosim simulation="{COSIM}"
+Aout {digital(from_logic)} [{' '.join(pin + '_drv' if pin != 'half' else 'half' for pin in outputs)}] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
+{drivers}
+Rhalf half 0 1meg
+
+.options method=gear rshunt=1e11
+.control
+set num_threads=1
+option itl4=100
+save {' '.join(FILTER)} {' '.join(nodes)}
+tran 2n {release + AFTER_US}u
+wrdata filter.txt {' '.join(f"v({node})" for node in FILTER)}
+wrdata vce.txt {' '.join(f"v({collector})-v({emitter})" for collector, emitter in NPN)}
+.endc
+.end
+"""
+
+
+def main():
+    settings = benchrun.corner()
+    if not COSIM.is_file():
+        raise BenchError(f"no {COSIM}: build the logic model with make")
+    folder = settings["dir"]
+    settled = operating_point(settings, folder / "op")
+
+    offsets = {node: [] for node in FILTER[:2]}
+    overshoots, vce_peaks = [], []
+    for ramp in RAMPS_US:
+        run_folder = folder / f"ramp_{label(ramp)}"
+        benchrun.run_ngspice(transient_deck(settings, ramp), run_folder, "transient")
+        filter_nodes = measure.read_columns(run_folder / "filter.txt", 2 * len(FILTER))
+        time = filter_nodes[:, 0]
+        release = (ramp + HOLD_US) * 1e-6
+        if time[-1] < release + AFTER_US * 0.9e-6:
+            raise BenchError(f"transient of the {ramp} us ramp ended at {time[-1] * 1e6:.3f} us")
+        at_release = [float(np.interp(release, time, filter_nodes[:, 2 * index + 1]))
+                      for index in range(len(FILTER))]
+        for index, node in enumerate(FILTER[:2]):
+            offsets[node].append(abs(at_release[index] - settled[index]) * 1e3)
+            print(f"{node.split('.')[-1]}_offset_{label(ramp)}_mv = {offsets[node][-1]:.3f}")
+        vref = filter_nodes[time <= release, 2 * FILTER.index("xcore.vref") + 1]
+        overshoots.append(max(0.0, (vref.max() - settled[FILTER.index("xcore.vref")]) * 1e3))
+        vce = measure.read_columns(run_folder / "vce.txt", 2 * len(NPN))
+        vce_peaks.append(vce[:, 1::2].max())
+        print(f"vref_overshoot_{label(ramp)}_mv = {overshoots[-1]:.3f}")
+        print(f"npn_vce_max_{label(ramp)}_v = {vce_peaks[-1]:.4f}")
+
+    print(f"n1_offset_mv = {max(offsets['xcore.n1']):.3f}")
+    print(f"n2_offset_mv = {max(offsets['xcore.n2']):.3f}")
+    print(f"vref_overshoot_mv = {max(overshoots):.3f}")
+    print(f"npn_vce_max_v = {max(vce_peaks):.4f}")
+
+
+if __name__ == "__main__":
+    benchrun.run_bench(main)
