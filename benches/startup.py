@@ -10,8 +10,8 @@ import numpy as np
 
 import benchrun
 import measure
-from benchrun import COSIM, BenchError
-from whole import CODE_BITS, NPN
+from benchrun import CODE_BITS, COSIM, BenchError
+from whole import NPN
 
 # supply ramps, fast and slow; reset is released a fixed time after each, as in the whole bench
 RAMPS_US = [0.1, 3.0]
@@ -80,11 +80,6 @@ echo "hold = $&hold"
 def transient_deck(settings, ramp):
     vdd, vddd = settings["vdd"], settings["vddd"]
     release = ramp + HOLD_US
-    to_logic = "[bw1 bw0 sign rst_n clk]"
-    from_logic = "[done cal strobe az tone half bwo1 bwo0 " + " ".join(reversed(CODE_BITS)) + "]"
-    digital = lambda pins: "[" + " ".join("d" + pin for pin in pins.strip("[]").split()) + "]"
-    outputs = from_logic.strip("[]").split()
-    drivers = "\n".join(f"Rdrive_{pin} {pin}_drv {pin} 1k" for pin in outputs if pin != "half")
     nodes = sorted(set(node for pair in NPN for node in pair))
     return benchrun.preamble(settings, f"aurtune start-up, {ramp} us supply ramp") + f"""
 Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bwo0 bwo1 tone az strobe cal done sign vdda vddd 0 core
@@ -100,29 +95,7 @@ Xlp lp 0 outload
 Xbp bp 0 outload
 Xhp hp 0 outload
 Xpd iin 0 photodiode average={AVERAGE_UA}u
-
-* clock, reset and bandwidth through 50 Ohm with 200 ps edges
-Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 62.3n 125n)
-Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 {release}u 0 {release + 0.0002}u {vddd})
-Rrst rst_src rst_n 50
-Vbw0 bw0_src 0 {vddd}
-Rbw0 bw0_src bw0 50
-Vbw1 bw1_src 0 0
-Rbw1 bw1_src bw1 50
-Cpins clk 0 5f
-Crst rst_n 0 5f
-
-* logic through d_cosim, driving the core through 1 kOhm
-Ain {to_logic} {digital(to_logic)} tologic
-.model tologic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
-Alogic {digital(to_logic)} {digital(from_logic)} calctrl
-.model calctrl d_cosim simulation="{COSIM}"
-Aout {digital(from_logic)} [{' '.join(pin + '_drv' if pin != 'half' else 'half' for pin in outputs)}] fromlogic
-.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
-{drivers}
-Rhalf half 0 1meg
-
+{benchrun.logic(vddd, release)}
 .options method=gear rshunt=1e11
 .control
 set num_threads=1

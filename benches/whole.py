@@ -7,13 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import benchrun
 import measure
-from benchrun import COSIM, BenchError
+from benchrun import CODE_BITS, COSIM, BenchError
 
 RELEASE_US = 2.0
 STOP_US = 24.0
 POWER_FROM_US = 22.0
 AVERAGES_UA = [-2.0, 0.0, 2.0]
-CODE_BITS = [f"code{bit}" for bit in range(7)]
 
 # every npn13G2 as collector and emitter nets: the two of each cccii, then the detector pair
 CELLS = {"xcore.xfilter.xc1": ("xcore.vref", "xcore.n1"), "xcore.xfilter.xc2": ("xcore.n2", "xcore.nx"),
@@ -26,11 +25,6 @@ NPN = [(f"{cell}.base", y) for cell, (y, _) in CELLS.items()] + \
 
 def transient_deck(settings):
     vdd, vddd = settings["vdd"], settings["vddd"]
-    to_logic = "[bw1 bw0 sign rst_n clk]"
-    from_logic = "[done cal strobe az tone half bwo1 bwo0 " + " ".join(reversed(CODE_BITS)) + "]"
-    digital = lambda pins: "[" + " ".join("d" + pin for pin in pins.strip("[]").split()) + "]"
-    outputs = from_logic.strip("[]").split()
-    drivers = "\n".join(f"Rdrive_{pin} {pin}_drv {pin} 1k" for pin in outputs if pin != "half")
     return benchrun.preamble(settings, "aurtune whole circuit, calibration and run mode") + f"""
 Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bwo0 bwo1 tone az strobe cal done sign vdda vddd 0 core
 
@@ -48,29 +42,7 @@ Xhp hp 0 outload
 * photodiode: +2 uA average carrying the 0.5 uA supervisory tone
 Xpd iin 0 photodiode average=2u
 Itone iin 0 sin(0 0.5u 2meg)
-
-* clock, reset and bandwidth through 50 Ohm with 200 ps edges
-Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 62.3n 125n)
-Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 {RELEASE_US}u 0 {RELEASE_US + 0.0002}u {vddd})
-Rrst rst_src rst_n 50
-Vbw0 bw0_src 0 {vddd}
-Rbw0 bw0_src bw0 50
-Vbw1 bw1_src 0 0
-Rbw1 bw1_src bw1 50
-Cpins clk 0 5f
-Crst rst_n 0 5f
-
-* logic through d_cosim, driving the core through 1 kOhm as a small gate would
-Ain {to_logic} {digital(to_logic)} tologic
-.model tologic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
-Alogic {digital(to_logic)} {digital(from_logic)} calctrl
-.model calctrl d_cosim simulation="{COSIM}"
-Aout {digital(from_logic)} [{' '.join(pin + '_drv' if pin != 'half' else 'half' for pin in outputs)}] fromlogic
-.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
-{drivers}
-Rhalf half 0 1meg
-
+{benchrun.logic(vddd, RELEASE_US)}
 * 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
 .options method=gear rshunt=1e11
 .control

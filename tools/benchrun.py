@@ -49,6 +49,41 @@ def inline(text):
     return "\n".join(out)
 
 
+CODE_BITS = [f"code{bit}" for bit in range(7)]
+
+
+def logic(vddd, release_us):
+    """Clock, reset and BW pins through 50 Ohm, and the calibration logic through d_cosim into the core."""
+    to_logic = "[bw1 bw0 sign rst_n clk]"
+    from_logic = "[done cal strobe az tone half bwo1 bwo0 " + " ".join(reversed(CODE_BITS)) + "]"
+    digital = lambda pins: "[" + " ".join("d" + pin for pin in pins.strip("[]").split()) + "]"
+    outputs = from_logic.strip("[]").split()
+    drivers = "\n".join(f"Rdrive_{pin} {pin}_drv {pin} 1k" for pin in outputs if pin != "half")
+    return f"""
+* clock, reset and bandwidth through 50 Ohm with 200 ps edges
+Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 62.3n 125n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.0002}u {vddd})
+Rrst rst_src rst_n 50
+Vbw0 bw0_src 0 {vddd}
+Rbw0 bw0_src bw0 50
+Vbw1 bw1_src 0 0
+Rbw1 bw1_src bw1 50
+Cpins clk 0 5f
+Crst rst_n 0 5f
+
+* logic through d_cosim, driving the core through 1 kOhm as a small gate would
+Ain {to_logic} {digital(to_logic)} tologic
+.model tologic adc_bridge in_low={vddd / 2} in_high={vddd / 2}
+Alogic {digital(to_logic)} {digital(from_logic)} calctrl
+.model calctrl d_cosim simulation="{COSIM}"
+Aout {digital(from_logic)} [{' '.join(pin + '_drv' if pin != 'half' else 'half' for pin in outputs)}] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
+{drivers}
+Rhalf half 0 1meg
+"""
+
+
 def run_ngspice(deck_text, folder, name):
     """Run one deck in batch mode; a failed run or an ngspice error is an exception."""
     folder.mkdir(parents=True, exist_ok=True)
