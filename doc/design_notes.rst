@@ -307,3 +307,19 @@ q rejected the response as not a bandpass
    With the corner at up to 174 kHz (ff_hot) the response from IIN rises almost two decades a decade
    at 100 kHz, where every sweep started, and the extractor refused it. The sweeps of ``q``, ``whole``, ``thd`` and
    ``mismatch`` now start at 300 kHz, where the bandpass alone sets the slope.
+
+Drawn cell in the design
+------------------------
+
+The extracted npn13G2 simulate with self-heating
+   The schematic sets ``selft=0`` on every npn13G2 because the self-heating limiter stopped the
+   first operating points. Extraction does not carry that parameter, so the extracted cccii cells
+   simulate with self-heating on, as silicon would. Every bench of ``signoff/aurtune.toml``
+   converged with it at the three corners and the five crossings (``signoff sim`` and
+   ``make crossings`` runs of 2026-12-25), so nothing was changed.
+
+Splitting the npn pair for the common centroid raised the loop delay
+   Q1 and Q3 are now two npn13G2 units each, which doubles their junction capacitance on the base,
+   collector and X nodes. The extracted loop delay rose from 1.64 to 1.86 ns at tt and to 1.99 ns at
+   ff_hot, against the 2.0 ns of the ``cccii`` row. Q at the default setting moved from 1.98 to 2.00
+   at code 64 (``q`` at tt).

@@ -7,11 +7,14 @@ reading of the plan later added five cases, listed after the findings. Each row 
 case, its severity, what the design does about it and the test or run that covers it. A row whose
 fix is not built yet says so, and its item stands in ``signoff/pending``.
 
-Every figure here comes from the schematic. Centre, Q, VCE and noise figures that cite CI come from
-``signoff run`` inside ``.ci/run`` on a clean clone on 2026-12-25. Cell figures come from
+The figures of the findings and the second reading come from the schematic, before the cccii was
+drawn. Centre, Q, VCE and noise figures there that cite CI come from ``signoff run`` inside
+``.ci/run`` on a clean clone on the morning of 2026-12-25, and cell figures from
 ``signoff sim signoff/aurtune.toml BENCH --corner CORNER`` with the cell benches on 2026-12-24. The
 delay of the ``delay`` cell and the vref impedance come from hand-run decks of those cells, which are
-not kept as benches. Figures from before a fix name the run of that time and are not rerun.
+not kept as benches. The later sections name their own runs. From the review of the first cut on,
+the cccii is simulated from its extracted netlist wherever a run says so, and every other block
+from its schematic. Figures from before a fix name the run of that time and are not rerun.
 
 Findings
 --------
@@ -181,13 +184,24 @@ the netlist has changed, because a sample is its seed together with the order of
      - The mismatch replay held the tone static (1.5 µA of DC on N1), sampled the pair at exactly
        ±T/4 and read run mode at 0 µA only, so it chose codes two or three below the whole circuit.
      - high
-     - REPLAY_FIX
-     - REPLAY_COVER
+     - The replay now runs the calibration's own timing. An AC search on the pair (tone held low, its
+       1.5 µA sink cancelled at N1 by a bench source) only places the first transient. A transient
+       with the tone, auto-zero and strobe running then reads the latch input at each strobe at two
+       or three neighbouring codes until the decision turns, so the pair carries the tone switch, the
+       level shifters, the ``delay`` cell, the Rcal pole and the preamp's lag. Run mode is read at
+       −2, 0 and +2 µA and the worst is reported, as in ``whole``.
+     - ``mismatch`` (row centre_mismatch, 20 samples). ``make replay-check`` runs ``whole`` on
+       samples of a mismatch run; see the table below.
    * - 14
      - VREF overshot to 2.4 V while the supply ramped, N1 and N2 were still settling at reset release,
        and c1's npn13G2 reached 1.511 V during power-up.
      - high
-     - STARTUP_FIX
+     - The cause was the DAC reference, whose 9 pF of gate left every cell without Io for 0.8 µs, and
+       the vref follower's filtered source gate, which kept it off during the ramp. A start-up circuit
+       in ``bias`` raises ``ib_dac`` and holds the follower drives until the DAC is up, and a second
+       signal ``hold`` stays high until the pbias diode carries 80% of its current. While ``hold`` is
+       high a fast copy of the gate string drives the followers, the vref filter is bypassed and
+       N1, N2 and IIN are tied to VREF, so the filter starts at its operating point.
      - ``startup`` (rows startup_n1, startup_n2, startup_vref, startup_npn_vce) at every corner for a
        0.1 µs and a 3 µs ramp; ``loops`` (row bias_loops); ``whole`` (row npn_vce).
    * - 15
@@ -197,20 +211,64 @@ the netlist has changed, because a sample is its seed together with the order of
      - The steering was already make-before-break, because the level shifter moves ``cal`` and
        ``calb`` in the right order. The case did not repeat with the first-cut bias (code 99,
        −1.53%), and the start-up changes remove the large step at N1 that the steering met.
-     - CROSSING_TT
+     - ``make crossings`` (corner tt_hot_cap_wcs): the ``whole`` transient runs to its end and reads
+       −0.73% at code 100.
    * - 16
      - At ff, 85 C and VDDA 3.0 V the centre read −2.82% at +2 µA against −0.84% at 3.6 V.
      - medium
      - With the start-up changes the same crossing read −0.55% at 0 µA and −1.07% at +2 µA
        (``whole``, code 66), before the highpass. The cause was not isolated. A filter still settling
        when calibration starts is the likely one, and it no longer happens.
-     - CROSSING_FF
+     - ``make crossings`` (corner ff_hot_low): −0.95% at code 66 with the highpass and the start-up
+       hold.
    * - 17
      - The offset staircase of sample 11 turned twice (F F F F F F F T F T T T T T T T) and the row
        could not be read.
      - medium
-     - OFFSET_FIX
+     - The offset now comes from an upward and a downward staircase of 120 µV steps, each decision
+       after its own auto-zero. Each threshold is read by counting, a decision against its side is
+       accepted only within 70 µV of the threshold, and the hysteresis is printed.
      - ``mismatch`` prints the offset and its hysteresis per sample.
+
+Replay against the whole circuit
+--------------------------------
+
+``make replay-check`` runs ``benches/whole.py`` by hand with the header and cells of a sample of a
+mismatch run, so the whole circuit calibrates the same draw with its logic acting. The table comes
+from a 20-sample ``signoff sim`` run of ``mismatch`` at tt and ``make replay-check`` on samples 3, 6
+and 8 of it, both on a frozen copy of the tree of 2026-12-25 with the extracted cccii and the
+highpass (before the start-up ``hold`` signal was added to bias). The centres agree exactly
+because both take them from the same run-mode deck on the same draw once the codes agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Whole code
+     - Replay code
+     - Whole centre at −2, 0, +2 µA
+     - Replay centre at −2, 0, +2 µA
+   * - 3
+     - 40
+     - 40
+     - −0.00, +0.04, +0.06%
+     - −0.00, +0.04, +0.06%
+   * - 6
+     - 57
+     - 57
+     - −0.05, −0.01, +0.02%
+     - −0.05, −0.01, +0.02%
+   * - 8
+     - 53
+     - 53
+     - −0.87, −0.84, −0.82%
+     - −0.87, −0.84, −0.82%
+
+The replay differs from the circuit in its drives (bench pulses through 1 kΩ with 200 ps edges in
+place of the logic's bridges), in stepping one code at a time where the search jumps by up to 32
+codes (about 0.01 code of residue), in the bench source that cancels the held tone's sink at N1
+during its AC search, staircase and noise runs, and in being noiseless. Two of the 20 samples lock
+within 0.11 code of the next code, where the noisy circuit can land on either.
 
 Review of the input highpass
 ----------------------------
@@ -283,12 +341,69 @@ resistance on N1, the input range against the 8 µA bias, the mode changes, the 
 or self-bias, THD at the highpass output (0.62% second harmonic at 1 µA peak), the tone
 rectification (12 to 30 nA), the noise on N1 and the area.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench and then ``whole`` at five crossings of the
+specification's ranges, defined in ``signoff/crossings/crossings.toml``. The figures below come from
+one such run on 2026-12-25 (``signoff sim``, extracted cccii, every other block on its schematic).
+Every row of ``signoff/aurtune.toml`` that the short benches and ``whole`` print was met at every
+crossing. The ``whole`` centre is the worst of −2, 0 and +2 µA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, VDDA, temperature, passives
+     - Code
+     - Centre
+     - Largest npn13G2 VCE
+     - Power
+   * - ss_cold_high
+     - ss, 3.6 V, −40 C, wcs
+     - 46
+     - +0.79%
+     - 1.11 V
+     - 1.16 mW
+   * - ff_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 66
+     - −0.95%
+     - 0.80 V
+     - 1.03 mW
+   * - ff_hot_passives_wcs
+     - ff, 3.3 V, 85 C, wcs
+     - 97
+     - +0.18%
+     - 0.67 V
+     - 1.22 mW
+   * - ss_cold_passives_bcs
+     - ss, 3.3 V, −40 C, bcs
+     - 27
+     - +0.65%
+     - 1.17 V
+     - 1.01 mW
+   * - tt_hot_cap_wcs
+     - tt, 3.3 V, 85 C, cap wcs
+     - 100
+     - −0.73%
+     - 0.77 V
+     - 1.22 mW
+
+The calibrated codes run from 27 to 100, inside the 0 to 127 range. The ``q`` bench puts fo at
+code 127 at 2.27 MHz or more and at code 0 at 1.47 MHz or less over the crossings, so the range
+covers them. Over the short benches Q lies between 1.94 and 2.09, the step ratio at most 0.019,
+the start-up N2 offset at most 19.6 mV (ff_hot_passives_wcs, against 20 mV), the follower ring
+ratio at most 0.07 and the highpass input node between 1.12 and 1.66 V, where the input cell's Z
+complies from 0.80 V up.
+
 Bench run times
 ---------------
 
-CPU time of one run on one core, measured with ``signoff sim`` on the schematic. The ``whole``
-bench is the longest single run, and ``mismatch`` the largest in total. The whole of ``.ci/run``
-took 16 minutes on 8 cores and 110 CPU minutes, the planted fault included.
+Wall time of one run in the ``.ci/run`` of 2026-12-25 on a clean clone, with the machine shared by
+the crossings run, so the times are up to twice those of an idle machine. The whole of ``.ci/run``
+took 32 minutes on 8 cores and 185 CPU minutes, the planted faults included. The ``whole`` bench is
+the longest single run and ``mismatch`` the largest in total.
 
 .. list-table::
    :header-rows: 1
@@ -296,16 +411,16 @@ took 16 minutes on 8 cores and 110 CPU minutes, the planted fault included.
    * - Bench
      - Time
    * - whole
-     - about 5 min a corner, with the 2 ns step limit
+     - 14 to 15 min a corner (about 9 min on an idle machine)
    * - mismatch
-     - about 2 min 40 s a sample, 20 samples at tt
+     - 9 to 15 min a sample, 20 samples at tt (about 5 min 20 s on an idle machine)
+   * - startup
+     - 2 to 3 min a corner, two ramps
    * - thd
-     - 1 min 10 s a corner
-   * - q
-     - about 20 s a code, three codes a corner
-   * - step
-     - about 15 s a code, three codes a corner
-   * - detector
-     - about 100 s a corner
-   * - cccii, dac, lsup, logic
-     - a few seconds each
+     - about 2 min a corner
+   * - loops
+     - about 1 min a corner
+   * - q, step
+     - under 30 s a code, three codes a corner
+   * - cccii, dac, lsup, highpass, zcompliance, logic
+     - a few seconds each (detector about 100 s)

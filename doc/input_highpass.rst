@@ -38,7 +38,9 @@ The highpass subtracts a lowpassed copy of its input from a direct copy.
   inverted with respect to IIN), plus a static residual from the mismatch of the two legs.
 
 The input node sits at 1.13 to 1.60 V over corners and the input range, and the input cell's Z
-delivers its current within 0.05 µA from 0.9 to 2.0 V at every corner, so the Z complies.
+delivers ±4.3 µA within 0.1 µA from 0.79 V up to at least 2.29 V at every corner, so the Z complies.
+These and the figures below come from the ``highpass`` and ``zcompliance`` benches at tt, ss_cold and
+ff_hot (``signoff sim`` and the ``.ci/run`` of 2026-12-25, schematic).
 
 Budgets that change
 -------------------

@@ -12,48 +12,73 @@ mixed translinear conveyor, with an npn13G2 pair and a weak-inversion sg13_hv PM
 loop. The analog runs from VDDA (3.0 to 3.6 V) and the logic from VDDD (1.2 V).
 
 ```
- IREF ─► bias ──► VREF, VDUMP, VLOAD, cascode gates, bias sinks
+ IREF ─► bias ──► VREF, VDUMP, VLOAD, cascode gates, bias sinks, start-up hold
  CODE, BW ─► lsup ─► dac ──► Io1..Io4 (BW trims Io4)
- IIN ─► input cccii ─Z─► steer ─┬─► N1 (run)
-                                └─► VDUMP (calibration)
+ IIN ─► input cccii ─Z─► highpass ─► steer ─┬─► N1 (after CAL_DONE)
+                                            └─► VDUMP (reset and calibration)
            caltone (calibration) ──► N1 ──► biquad: 5 x cccii, C1 C2 C3
                                               │ BP, HP ─► pins
-                                              └ c3 Z ─► steer ─┬─► LP pin (run)
+                                              └ c3 Z ─► steer ─┬─► LP pin (after CAL_DONE)
                                                                 └─► Rcal ─► detector (calibration)
  CLK, RST_N ─► cal_ctrl (VDDD) ◄── dshift ◄── detector sign
-                 └── code, tone, az, strobe, cal ─► lsup ─► VDDA controls
+                 └── code, tone, az, strobe, cal, done ─► lsup ─► VDDA controls
                                     az, strobe ─► delay ─► detector
 ```
 
+The input reaches the filter through a current-mode highpass (about 100 kHz), so neither the
+photodiode's average nor the input cell's offset reaches N1, and the filter sees the same DC in
+calibration and in run mode. The bandpass output is therefore inverted with respect to IIN. While
+the supply comes up, the bias block holds N1, N2 and IIN at VREF until its references have settled.
+
 ## Results
 
-All figures below come from the schematic, because no block is drawn yet. The `whole` bench runs the
-whole circuit on transistors with the logic acting through d_cosim. The figures were printed by
-`signoff run signoff/aurtune.toml` inside `.ci/run` on a clean clone, on 2026-12-25. A limit is the
-specification's.
+The cccii cell is drawn (`layout/cccii.py`), clean in DRC and LVS, and its extracted netlist stands
+in the five filter positions and the input cell. Every other block is simulated from its schematic
+with estimated wire loads. So the figures below come from extracted cccii cells and schematic
+blocks around them. The `whole` bench runs the whole circuit on transistors with the logic acting
+through d_cosim. The figures were printed by `signoff run` inside `.ci/run` on a clean clone of
+commit 80c8c6a on 2026-12-25. A limit is the specification's unless the row is marked as the
+project's own.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Centre error after calibration, worst of −2, 0, +2 µA average | ±3% | −0.46% | −0.72% | −0.84% | whole |
+| Centre error after calibration, worst of −2, 0, +2 µA average | ±3% | +0.36% | +0.70% | −0.36% | whole |
 | Calibrated code | | 61 | 55 | 61 | whole |
 | Calibration time after reset release | 20 µs | 18.88 µs | 18.88 µs | 18.88 µs | whole |
-| Supply power, calibrated | 2.6 mW (tt) | 0.98 mW | 0.85 mW | 1.10 mW | whole |
-| Largest npn13G2 VCE over the run (own row) | 1.5 V | 1.511 V | 1.494 V | 1.490 V | whole |
-| Q at code 0, 64, 127, BW = 01 | 1.6 to 2.4 | 1.96, 1.98, 2.01 | 1.96, 2.01, 2.03 | 1.96, 1.97, 1.99 | q |
-| Step response, late over early ringing, BW = 00 | 0.1 | 0.0069 | 0.0032 | 0.0072 | step |
-| THD at 0.5 µA peak | 2% | 1.21% | 1.46% | 1.09% | thd |
-| THD at 1 µA peak (stretch) | 1% | 2.41% | 2.91% | 2.18% | thd |
+| Supply power, calibrated | 2.6 mW (tt) | 1.11 mW | 0.97 mW | 1.24 mW | whole |
+| Largest npn13G2 VCE over the run (own row) | 1.5 V | 0.846 V | 1.357 V | 0.927 V | whole |
+| Q at code 0, 64, 127, BW = 01 | 1.6 to 2.4 | 1.97, 2.00, 2.02 | 1.97, 2.02, 2.05 | 1.96, 1.98, 2.00 | q |
+| Step response, late over early ringing, BW = 00 | 0.1 | 0.0079 | 0.0071 | 0.0066 | step |
+| THD at 0.5 µA peak | 2% | 1.37% | 1.65% | 1.22% | thd |
+| THD at 1 µA peak (stretch) | 1% | 2.73% | 3.28% | 2.44% | thd |
+| N1, N2 from their operating point at reset release, worst ramp (own rows) | 20 mV | 2.9, 1.8 mV | 7.3, 4.0 mV | 1.9, 6.9 mV | startup |
+| VREF overshoot before reset release (own row) | 50 mV | 14.5 mV | 9.5 mV | 17.4 mV | startup |
+| Largest npn13G2 VCE during start-up (own row) | 1.5 V | 0.848 V | 1.356 V | 1.190 V | startup |
+| Bias follower ring ratio after a load step (own row) | 0.2 | 0.058 | 0.046 | 0.071 | loops |
+| Share of the input DC reaching the highpass output (own row) | ±2% | −0.25% | −0.05% | −0.41% | highpass |
+| Highpass input node over ±4.3 µA (own rows) | 0.95 to 2.0 V | 1.18 to 1.59 V | 1.24 to 1.60 V | 1.13 to 1.58 V | highpass |
+| Input cell Z compliance for ±4.3 µA (own rows) | 0.95 V or lower, 2.0 V or higher | 0.71 to 2.6 V | 0.79 to 2.29 V | 0.63 to 2.6 V | zcompliance |
+| cccii loop delay, extracted cell alone (own row, `cccii.toml`) | 2.0 ns | 1.85 ns | 1.70 ns | 1.99 ns | cccii |
 
-The mismatch run takes 20 fixed-seed samples at tt. For each it measures the detector offset from a
-transient staircase, finds the code where the detector's decision turns from the sampled lowpass pair
-(computed from AC runs at the tone's odd harmonics), and measures fo at that code in run mode. In
-the CI run 18 samples lie between −2.96% and +0.64%, one misses at −3.45% and one stopped in its
-offset transient, so the row `centre_mismatch` is open. The same bench estimates the noise of one
-detector decision from `.noise` of the whole core, weighted for the sampled pair, at 0.29% to 0.42%
-of fo rms. That is an estimate, because ngspice transients are noiseless. Note that the replay
-takes the pair at exactly a quarter period from the AC response, so it leaves out the delays that the
-`delay` cell centres. A nominal run of the mismatch bench at tt on 2026-12-24 read −1.08%, where
-`whole` reads −0.46%.
+The cccii is 82.5 µm by 33.1 µm (2729 µm²), clean in DRC with zero errors and matched in LVS, and
+the planted layout fault (the second npn units crossed) is caught by LVS.
+
+The mismatch run takes 20 fixed-seed samples at tt. For each it replays the calibration on the
+sample's own core (an AC search places the first codes, an up and a down staircase give the
+detector's offset and hysteresis, and a transient with the tone, auto-zero and strobe running finds
+the code where the decision turns), then measures fo at that code in run mode at −2, 0 and +2 µA.
+In the same CI run every sample lies between −0.87% and +0.54%, so the row `centre_mismatch` is
+met. The detector offsets read −180 to +180 µV with no hysteresis at the staircase's 120 µV step.
+The same bench estimates the noise of one detector decision from `.noise` of the whole core,
+weighted for the sampled pair, at 0.24% to 0.42% of fo rms a decision. Sample 3 reads 0.42%,
+above the 0.4% line of the fo budget, and is listed in `signoff/pending`. That figure is an
+estimate, because ngspice transients are noiseless. How the replay differs from the circuit, and a check of it against the whole transient on three
+samples, are in the design review (section 'Replay against the whole circuit').
+
+The crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, hot
+fast transistors with wcs passives, cold slow transistors with bcs passives, and tt at 85 C with
+cap wcs) are run outside CI with `make crossings` and recorded in the design review (section
+'Crossings').
 
 The logic draws no power in these figures, because d_cosim runs it as an event model.
 
@@ -66,26 +91,37 @@ yet stand in `signoff/pending` with their reasons, and while any stands the verd
 
 ## Set-up
 
-On a machine with ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT` and
-`signoff`, two commands do the whole set-up from a fresh clone. Each installs the Python packages of
-`requirements.txt`, builds the gm/ID tables and the Verilator model of the logic, and then:
+On a machine with ngspice 45, Verilator, Icarus Verilog, Magic, Netgen, KLayout (with its Python
+module), the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, two commands do the whole set-up from a
+fresh clone. Each installs the Python packages of `requirements.txt`, builds the gm/ID tables, the
+Verilator model of the logic and the cccii layout, and then:
 
 | Command | Does |
 |---|---|
 | `make whole` | calibrates the whole circuit at tt and prints the code, the centre error, the calibration time and the power |
-| `make test` | runs the tests of the measurement code and of the logic |
+| `make test` | runs the tests of the measurement code, the rule script and the logic |
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`. It took
-16 minutes on 8 cores. The cell benches (`cccii`, `dac`, `lsup`, `detector`) hold no row, so
-`signoff run` skips them. Run one with `signoff sim signoff/aurtune.toml cccii --corner tt`.
+`.ci/run` runs `make test`, `make rules` (our own measure of two kit rules on the cccii GDS) and
+then `signoff run` on every configuration in `signoff/`: `aurtune.toml` for the whole design and
+`cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. It took 32 minutes on 8 cores, while other runs shared the machine. Benches that hold
+no row are skipped by `signoff run`. Run one with `signoff sim signoff/aurtune.toml cccii --corner tt`.
+
+Longer runs are make targets outside CI, whose results are kept in the design review:
+
+| Command | Does |
+|---|---|
+| `make crossings` | each block's shortest bench, then `whole`, at the crossings of the ranges |
+| `make replay-check` | `whole` against the mismatch replay on samples of a mismatch run |
 
 ## Layout
 
 | Path | Holds |
 |---|---|
 | `cells/` | one hand-written ngspice subcircuit a block; `biquad` and `core` are parents |
+| `layout/` | the gdstk script that draws the cccii cell, and its snapshot script |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `benches/` | the benches that `signoff` runs, plain decks and Python commands |
-| `tools/` | the gm/ID table generator, the bandpass and THD measurements, the bench runner |
-| `tests/` | pytest tests, the logic benches and the planted fault |
-| `doc/` | the design review table and the design notes |
+| `tools/` | the gm/ID table generator, the bandpass and THD measurements, the bench runner, the mismatch replay helpers and the kit-rule script |
+| `tests/` | pytest tests with their cases, the logic benches and the planted faults |
+| `signoff/` | the configurations, the locked limits, the pending list and the crossings configuration |
+| `doc/` | the design review, the design notes, the input highpass and the cccii layout |
