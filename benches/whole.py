@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Whole aurtune circuit: calibration transient with the logic acting, then AC at the final code."""
+import os
 import sys
 from pathlib import Path
 
@@ -13,6 +14,8 @@ RELEASE_US = 2.0
 STOP_US = 24.0
 POWER_FROM_US = 22.0
 AVERAGES_UA = [-2.0, 0.0, 2.0]
+# the BW pins, 01 unless the run sets the parameter bw (signoff sim ... --at bw=3)
+BW = int(float(os.environ.get("SIGNOFF_BW", "1")))
 
 # every npn13G2 as collector and emitter nets: the two of each cccii, then the detector pair
 CELLS = {"xcore.xfilter.xc1": ("xcore.vref", "xcore.n1"), "xcore.xfilter.xc2": ("xcore.n2", "xcore.nx"),
@@ -42,7 +45,7 @@ Xhp hp 0 outload
 * photodiode: +2 uA average carrying the 0.5 uA supervisory tone
 Xpd iin 0 photodiode average=2u
 Itone iin 0 sin(0 0.5u 2meg)
-{benchrun.logic(vddd, RELEASE_US)}
+{benchrun.logic(vddd, RELEASE_US, BW)}
 * 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
 .options method=gear rshunt=1e11
 .control
@@ -94,7 +97,7 @@ def main():
     errors = []
     for average in AVERAGES_UA:
         run_folder = folder / f"ac_{average:+.0f}ua".replace("+", "p").replace("-", "m")
-        fo, quality = benchrun.bandpass(settings, code, average, run_folder)
+        fo, quality = benchrun.bandpass(settings, code, average, run_folder, BW)
         errors.append(measure.error_pct(fo))
         label = f"{average:+.0f}".replace("+", "p").replace("-", "m")
         print(f"fo_error_{label}ua_pct = {errors[-1]:.4f}")

@@ -94,8 +94,10 @@ Findings
      - low
      - ``cal_ctrl`` drives BW = 01 to the dac while calibrating and passes the pins through at
        CAL_DONE.
-     - ``tests/logic/sign_decoder_tb.sv`` checks the run-mode BW. The ``whole`` run with BW = 11 has
-       not been run yet.
+     - ``tests/logic/sign_decoder_tb.sv`` checks the run-mode BW. ``whole`` with BW = 11
+       (``signoff sim signoff/aurtune.toml whole --corner tt --at bw=3``, outside CI, 2026-12-25,
+       extracted cccii) calibrates to code 61 as with BW = 01 and reads +0.39% at the worst of −2, 0
+       and +2 µA, against +0.36% with BW = 01, with Q at 1.38.
 
 Second reading
 --------------

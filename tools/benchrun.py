@@ -52,7 +52,7 @@ def inline(text):
 CODE_BITS = [f"code{bit}" for bit in range(7)]
 
 
-def logic(vddd, release_us):
+def logic(vddd, release_us, bw=1):
     """Clock, reset and BW pins through 50 Ohm, and the calibration logic through d_cosim into the core."""
     to_logic = "[bw1 bw0 sign rst_n clk]"
     from_logic = "[done cal strobe az tone half bwo1 bwo0 " + " ".join(reversed(CODE_BITS)) + "]"
@@ -65,9 +65,9 @@ Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 62.3n 125n)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.0002}u {vddd})
 Rrst rst_src rst_n 50
-Vbw0 bw0_src 0 {vddd}
+Vbw0 bw0_src 0 {vddd * (bw & 1)}
 Rbw0 bw0_src bw0 50
-Vbw1 bw1_src 0 0
+Vbw1 bw1_src 0 {vddd * (bw >> 1 & 1)}
 Rbw1 bw1_src bw1 50
 Cpins clk 0 5f
 Crst rst_n 0 5f
@@ -121,12 +121,12 @@ def fail(message):
     sys.exit(1)
 
 
-def bandpass(settings, code, average_ua, folder):
-    """Centre and Q of the bandpass in run mode at one code, BW = 01, from an AC run."""
+def bandpass(settings, code, average_ua, folder, bw=1):
+    """Centre and Q of the bandpass in run mode at one code and BW setting, from an AC run."""
     import measure
 
     deck = preamble(settings, f"aurtune bandpass at code {code}, {average_ua} uA average", parents=False) + f"""
-.param code={code} bw0=1 bw1=0
+.param code={code} bw0={bw & 1} bw1={bw >> 1 & 1}
 .include $ROOT/benches/runmode.spice
 Xpd iin 0 photodiode average={average_ua}u
 
