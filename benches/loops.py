@@ -35,38 +35,12 @@ def ring_ratio(time, value, start, stop):
 
 
 def deck(settings):
-    vddd = settings["vddd"]
     steps = []
     for index, (name, node, size) in enumerate(LOOPS):
         up = SETTLE_US + 2 * index * WINDOW_US
         down = up + WINDOW_US
         steps.append(f"I{name} {node} 0 pwl(0 0 {up}u 0 {up + 0.001}u {size} {down}u {size} {down + 0.001}u 0)")
-    code_levels = "\n".join(f"Xcode{bit} code{bit} 0 logicdrive level={vddd * ((RESET_CODE >> bit) & 1)}"
-                            for bit in range(7))
-    return benchrun.preamble(settings, "aurtune bias followers, load steps in calibration") + f"""
-Xcore iin lp bp hp iref code0 code1 code2 code3 code4 code5 code6 bw0 bw1 tone az strobe cal done sign vdda vddd 0 core
-
-* supplies
-Vdda vdda 0 {settings['vdd']}
-Vddd vddd 0 {vddd}
-
-* pins
-Xiref iref 0 irefsource
-Xlp lp 0 outload
-Xbp bp 0 outload
-Xhp hp 0 outload
-Xpd iin 0 photodiode average=2u
-
-* calibration state at the reset code, tone and detector clocks still
-{code_levels}
-Xbw0 bw0 0 logicdrive level={vddd}
-Xbw1 bw1 0 logicdrive level=0
-Xtone tone 0 logicdrive level=0
-Xaz az 0 logicdrive level=0
-Xstrobe strobe 0 logicdrive level=0
-Xcal cal 0 logicdrive level={vddd}
-Xdone done 0 logicdrive level=0
-
+    return benchrun.preamble(settings, "aurtune bias followers, load steps in calibration") + f"""{benchrun.held_core(settings, RESET_CODE, 1, 2)}
 * load steps with 1 ns edges, one follower at a time
 {chr(10).join(steps)}
 

@@ -28,33 +28,7 @@ def label(ramp):
 
 def operating_point(settings, folder):
     """Settled filter nodes in the reset state (code 64, cal and done low), supplies up."""
-    vddd = settings["vddd"]
-    code_levels = "\n".join(f"Xcode{bit} code{bit} 0 logicdrive level={vddd * ((RESET_CODE >> bit) & 1)}"
-                            for bit in range(7))
-    deck = benchrun.preamble(settings, "aurtune start-up, settled operating point in reset") + f"""
-Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bw0 bw1 tone az strobe cal done sign vdda vddd 0 core
-
-* supplies
-Vdda vdda 0 {settings['vdd']}
-Vddd vddd 0 {vddd}
-
-* pins
-Xiref iref 0 irefsource
-Xlp lp 0 outload
-Xbp bp 0 outload
-Xhp hp 0 outload
-Xpd iin 0 photodiode average={AVERAGE_UA}u
-
-* logic outputs as they are held in reset
-{code_levels}
-Xbw0 bw0 0 logicdrive level={vddd}
-Xbw1 bw1 0 logicdrive level=0
-Xtone tone 0 logicdrive level=0
-Xaz az 0 logicdrive level=0
-Xstrobe strobe 0 logicdrive level=0
-Xcal cal 0 logicdrive level=0
-Xdone done 0 logicdrive level=0
-
+    deck = benchrun.preamble(settings, "aurtune start-up, settled operating point in reset") + f"""{benchrun.held_core(settings, RESET_CODE, 0, AVERAGE_UA)}
 .options method=gear rshunt=1e11
 .control
 set num_threads=1

@@ -84,6 +84,37 @@ Rhalf half 0 1meg
 """
 
 
+def held_core(settings, code, cal, average_ua):
+    """The core with its supplies and pin loads, the logic's outputs held: BW = 01, tone, clocks and done low."""
+    vddd = settings["vddd"]
+    code_levels = "\n".join(f"Xcode{bit} code{bit} 0 logicdrive level={vddd * ((code >> bit) & 1)}"
+                            for bit in range(7))
+    return f"""
+Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bw0 bw1 tone az strobe cal done sign vdda vddd 0 core
+
+* supplies
+Vdda vdda 0 {settings['vdd']}
+Vddd vddd 0 {vddd}
+
+* pins
+Xiref iref 0 irefsource
+Xlp lp 0 outload
+Xbp bp 0 outload
+Xhp hp 0 outload
+Xpd iin 0 photodiode average={average_ua}u
+
+* logic outputs held
+{code_levels}
+Xbw0 bw0 0 logicdrive level={vddd}
+Xbw1 bw1 0 logicdrive level=0
+Xtone tone 0 logicdrive level=0
+Xaz az 0 logicdrive level=0
+Xstrobe strobe 0 logicdrive level=0
+Xcal cal 0 logicdrive level={vddd * cal}
+Xdone done 0 logicdrive level=0
+"""
+
+
 def run_ngspice(deck_text, folder, name):
     """Run one deck in batch mode; a failed run or an ngspice error is an exception."""
     folder.mkdir(parents=True, exist_ok=True)
