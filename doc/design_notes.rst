@@ -152,10 +152,9 @@ The entries below come from ``signoff sim`` runs on 2026-12-25, with the extract
 cell positions, and from transients of the ``startup`` deck saving more nodes. The bench's reference
 is now the settled operating point in reset (code 64, ``cal`` and ``done`` low), because that is the
 state the core waits in until reset release, and the bench fails if ``hold`` is not low there.
-Figures before a fix come from the ``startup`` runs in ``build/signoff_startup3_base_<corner>`` (bias
-and core as they stood before these changes), figures after it from the final ``startup`` runs in
-``build/signoff_startup3_final_<corner>``, and from the ``whole`` runs in
-``build/signoff_startup3_<corner>``.
+Figures before a fix come from ``signoff sim signoff/aurtune.toml startup`` at each corner with bias
+and core as they stood before these changes, and figures after it from the same bench and from
+``whole`` at each corner on the final bias and core (all on 2026-12-25, run folders not kept).
 
 Start-up sequence
    Bias now has two start-up states. ``starting`` is high until the DAC carries about a quarter of

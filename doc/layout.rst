@@ -91,7 +91,7 @@ Checks
 ------
 
 ``signoff run signoff/cccii.toml`` runs the kit's KLayout DRC deck and Magic with netgen for LVS.
-In ``build/signoff_layout2`` DRC finds no error and LVS matches 22 devices and 8 ports (netgen
+In its run of 2026-12-25, and again inside the ``.ci/run`` of that day, DRC finds no error and LVS matches 22 devices and 8 ports (netgen
 merges the parallel npn units). Antenna and density rules are not run on a cell. ``make rules``
 runs ``tools/kitrules.py`` on the GDS and measures two kit rules on their own: LU.b (every N+ area
 outside a well within 20 µm of a contacted substrate tie) and the wide-metal spacing on Metal1 to
@@ -102,7 +102,7 @@ The spec row of this configuration is the loop delay of the cell bench (X to Z a
 and X to Z at Io2), at most 2.0 ns. The bench ``benches/cccii_cell.sp`` holds the extracted cell
 alone. Io is sunk by a bench current source, vcn and vcp come from bench sources through 1 kOhm,
 and Y is driven from a vref source through 20 Ohm. The source values are the bias block's outputs
-at each corner, read from the operating point of ``benches/cccii.sp`` and written into the corners
+at each corner, read from the operating point of ``benches/cccii.sp`` on 2026-12-25 and written into the corners
 of ``signoff/cccii.toml`` as offsets from vdd (vcn, vcp) and a fraction of vdd (vref).
 
 .. list-table:: Bias values of the cell bench
@@ -128,8 +128,9 @@ of ``signoff/cccii.toml`` as offsets from vdd (vcn, vcp) and a fraction of vdd (
 With the single npn layout, the cell bench gave the same loop delay as the old bench with the bias
 schematic to within 2 ps at every corner (1.642, 1.500 and 1.774 ns).
 
-The table below gives the figures of the current layout. The extracted columns come from the run in
-``build/signoff_layout2``, and the schematic column from
+The table below gives the figures of the current layout. The extracted columns come from
+``signoff run signoff/cccii.toml`` on 2026-12-25 (the ``.ci/run`` of that day read the same loop
+delays), and the schematic column from
 ``signoff sim signoff/cccii.toml cccii --schematic``, both with the split npn pair.
 
 .. list-table:: Cell bench figures
