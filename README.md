@@ -37,7 +37,7 @@ in the five filter positions and the input cell. Every other block is simulated 
 with estimated wire loads. So the figures below come from extracted cccii cells and schematic
 blocks around them. The `whole` bench runs the whole circuit on transistors with the logic acting
 through d_cosim. The figures were printed by `signoff run` inside `.ci/run` on a clean clone of
-commit 80c8c6a on 2026-12-25. A limit is the specification's unless the row is marked as the
+commit 65903c9 on 2026-12-25 (an earlier run of commit 80c8c6a printed the same). A limit is the specification's unless the row is marked as the
 project's own.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
@@ -103,7 +103,7 @@ Verilator model of the logic and the cccii layout, and then:
 
 `.ci/run` runs `make test`, `make rules` (our own measure of two kit rules on the cccii GDS) and
 then `signoff run` on every configuration in `signoff/`: `aurtune.toml` for the whole design and
-`cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. It took 32 minutes on 8 cores, while other runs shared the machine. Benches that hold
+`cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. It took 28 minutes on 8 cores and 188 CPU minutes. Benches that hold
 no row are skipped by `signoff run`. Run one with `signoff sim signoff/aurtune.toml cccii --corner tt`.
 
 Longer runs are make targets outside CI, whose results are kept in the design review:
