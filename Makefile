@@ -1,8 +1,8 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 
-.PHONY: all setup gmid cosim test whole replay-check signoff crossings clean
-all: setup gmid cosim layout
+.PHONY: all setup gmid cosim model test whole replay-check signoff crossings flow clean
+all: setup gmid cosim model layout
 
 setup: build/setup.stamp
 
@@ -23,6 +23,13 @@ build/cosim/cal_top.so: rtl/cal_top.sv rtl/cal_ctrl.sv
 	cd build/cosim && $(NGSPICE) vlnggen ../../rtl/cal_top.sv ../../rtl/cal_ctrl.sv > vlnggen.log 2>&1
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# the Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/aurtune.osdi
+
+build/model/aurtune.osdi: model/aurtune.va
+	mkdir -p build/model
+	openvaf model/aurtune.va -o $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +62,10 @@ layout:
 
 rules: layout
 	$(PYTHON) tools/kitrules.py build/gds/cccii.gds
+
+# the calibration logic through the kit's OpenROAD flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -56,6 +56,7 @@ option itl4=100
 save done {' '.join(CODE_BITS)} vdda#branch vddd#branch bp xcore.zin xcore.xhighpass.lowpass {' '.join(sorted(set(node for pair in NPN for node in pair)))}
 tran 2n {STOP_US}u
 wrdata vce.txt {' '.join(f"v({collector})-v({emitter})" for collector, emitter in NPN)}
+wrdata trajectory.txt v(done) {' '.join(f"v({pin})" for pin in CODE_BITS)}
 meas tran done_at when v(done)={vddd / 2} rise=1
 let cal_time = (done_at - {RELEASE_US}e-6) * 1e6
 echo "cal_time_us = $&cal_time"
@@ -63,6 +64,10 @@ meas tran idda avg vdda#branch from={POWER_FROM_US}u to={STOP_US}u
 meas tran iddd avg vddd#branch from={POWER_FROM_US}u to={STOP_US}u
 let power = -(idda * {vdd} + iddd * {vddd}) * 1e3
 echo "power_mw = $&power"
+let power_vdda = -idda * {vdd} * 1e3
+echo "power_vdda_mw = $&power_vdda"
+let power_vddd = -iddd * {vddd} * 1e3
+echo "power_vddd_mw = $&power_vddd"
 * highpass lowpass node against the average of its input over the last four tone periods
 meas tran highpass_in avg v(xcore.zin) from={POWER_FROM_US}u to={STOP_US}u
 meas tran highpass_lowpass avg v(xcore.xhighpass.lowpass) from={POWER_FROM_US}u to={STOP_US}u
@@ -75,6 +80,22 @@ echo "highpass_settle_mv = $&highpass_settle"
 """
 
 
+def write_trajectory(folder, vddd):
+    """The code and CAL_DONE in the middle of every clock period from reset release, as a small CSV."""
+    import numpy as np
+
+    data = measure.read_columns(folder / "trajectory.txt", 16)
+    time = data[:, 0]
+    periods = np.arange(RELEASE_US * 1e-6 + 62.5e-9, STOP_US * 1e-6, 125e-9)
+    done = np.interp(periods, time, data[:, 1]) > vddd / 2
+    code = sum((np.interp(periods, time, data[:, 3 + 2 * bit]) > vddd / 2).astype(int) << bit for bit in range(7))
+    with open(folder / "trajectory.csv", "w") as handle:
+        handle.write("time_us,code,cal_done\n")
+        for moment, value, finished in zip(periods, code, done):
+            handle.write(f"{moment * 1e6:.4f},{value},{int(finished)}\n")
+    (folder / "trajectory.txt").unlink()
+
+
 def main():
     settings = benchrun.corner()
     if not COSIM.is_file():
@@ -82,7 +103,7 @@ def main():
     folder = settings["dir"]
 
     values = benchrun.figures(benchrun.run_ngspice(transient_deck(settings), folder, "transient"))
-    for name in ["cal_time_us", "power_mw", "highpass_settle_mv"] + [f"level{bit}" for bit in range(7)]:
+    for name in ["cal_time_us", "power_mw", "power_vdda_mw", "power_vddd_mw", "highpass_settle_mv"] + [f"level{bit}" for bit in range(7)]:
         if name not in values:
             raise BenchError(f"transient printed no {name}")
     levels = [values[f"level{bit}"] for bit in range(7)]
@@ -90,6 +111,8 @@ def main():
         if settings["vddd"] * 0.2 < level < settings["vddd"] * 0.8:
             raise BenchError(f"code bit at {level:.3f} V, neither 0 nor 1")
     code = sum(1 << bit for bit, level in enumerate(levels) if level > settings["vddd"] / 2)
+
+    write_trajectory(folder, settings["vddd"])
 
     vce = measure.read_columns(folder / "vce.txt", 2 * len(NPN))
     print(f"npn_vce_max_v = {vce[:, 1::2].max():.4f}")
@@ -106,6 +129,8 @@ def main():
     print(f"code = {code}")
     print(f"cal_time_us = {values['cal_time_us']:.4f}")
     print(f"power_mw = {values['power_mw']:.4f}")
+    print(f"power_vdda_mw = {values['power_vdda_mw']:.4f}")
+    print(f"power_vddd_mw = {values['power_vddd_mw']:.4f}")
     print(f"highpass_settle_mv = {values['highpass_settle_mv']:.4f}")
     print(f"fo_error_pct = {measure.worst_signed(errors):.4f}")
 
