@@ -399,6 +399,51 @@ the start-up N2 offset at most 19.6 mV (ff_hot_passives_wcs, against 20 mV), the
 ratio at most 0.07 and the highpass input node between 1.12 and 1.66 V, where the input cell's Z
 complies from 0.80 V up.
 
+Fo budget after the highpass
+----------------------------
+
+The plan's fo budget gave detector noise a line of ±0.6% at 3σ after the final majority, which is
+0.4% of fo rms a decision at the plan's ratio of 1.5 between the two. It also gave the return to
+run with ±2 µA of average a line of ±0.43%. Since the highpass keeps the average off N1, ``whole``
+reads the −2, 0 and +2 µA centres within 0.08% of each other at every corner and in five mismatch
+draws (CI run of commit 65903c9 and the ``whole`` runs listed under 'Review of the input
+highpass'). That line is now ±0.1%, and the 0.33% it frees goes to the noise line, which becomes
+±0.66%, or 0.44% rms a decision. The worst-case sum falls from 2.59% to 2.32% of 3%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error in calibrated fo
+     - Plan
+     - Now
+   * - SAR quantization after the Iu/2 step, CODE ≥ 12
+     - ±0.66%
+     - ±0.66%
+   * - deterministic terms after centring
+     - ±0.6%
+     - ±0.6%
+   * - code-step residue of the last-period pair
+     - ±0.2%
+     - ±0.2%
+   * - detector offset after auto-zero
+     - ±0.1%
+     - ±0.1%
+   * - detector noise, 3σ after the final majority
+     - ±0.6%
+     - ±0.66%
+   * - return to run with ±2 µA average
+     - ±0.43%
+     - ±0.1%
+   * - Worst-case sum
+     - 2.59%
+     - 2.32%
+
+The ``.noise`` estimate of one decision reads 0.24% to 0.42% of fo rms over the 20 mismatch samples
+of CI (commit 65903c9), so every sample is inside the new line. Sample 3 at 0.42% had stood in
+``signoff/pending`` against the old line. No circuit was changed for this, and the specification's
+rows are untouched: the measured centres of that run lie within −0.87% to +0.70% over corners and
+mismatch.
+
 Bench run times
 ---------------
 

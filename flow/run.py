@@ -123,6 +123,22 @@ def parse_power(text, corner):
     return number(fields[3], f"{corner} total power") * 1e6
 
 
+def parse_design_area(text):
+    """Standard-cell area (um2) from the final report's 'Design area' line."""
+    found = re.findall(r"^Design area (\S+) um\^2 (\S+)% utilization\.\s*$", text, re.MULTILINE)
+    if not found:
+        raise FlowError("no 'Design area' line in the final report")
+    return number(found[-1][0], "design area")
+
+
+def parse_die_area(text):
+    """Die area (um2) from the final metrics."""
+    found = re.findall(r'"finish__design__die__area": (\S+?),?\s*$', text, re.MULTILINE)
+    if not found:
+        raise FlowError("no finish__design__die__area in the final metrics")
+    return number(found[-1], "die area")
+
+
 # flow
 
 def run_logged(command, log, cwd, env=None):
@@ -210,11 +226,15 @@ def main():
     violations = parse_route_violations(route_log) + parse_antenna_violations(route_log)
 
     power = parse_power(read_report(work / "reports" / subpath / "6_finish.rpt"), POWER_CORNER)
+    cell_area = parse_design_area(read_report(work / "logs" / subpath / "6_report.log"))
+    die_area = parse_die_area(read_report(work / "logs" / subpath / "6_report.json"))
 
     print(f"setup_slack_ns = {min(setup):.4f}")
     print(f"hold_slack_ns = {min(hold):.4f}")
     print(f"violations = {violations}")
     print(f"logic_power_uw = {power:.3f}")
+    print(f"cell_area_um2 = {cell_area:.0f}")
+    print(f"die_area_um2 = {die_area:.0f}")
 
 
 if __name__ == "__main__":

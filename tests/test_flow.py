@@ -128,3 +128,24 @@ def test_empty_report_raises():
             parse("")
     with pytest.raises(FlowError):
         flow_run.parse_power("", "slow")
+
+
+# area
+
+def test_design_area_known_answer():
+    assert flow_run.parse_design_area(case("flow_report.log")) == 4841
+
+
+def test_die_area_known_answer():
+    assert flow_run.parse_die_area(case("flow_metrics.json")) == 24874
+
+
+@pytest.mark.parametrize("old, new", [("Design area 4841", "Design area ?"), ("Design area", "Cell area")])
+def test_garbled_design_area_raises(old, new):
+    with pytest.raises(FlowError):
+        flow_run.parse_design_area(case("flow_report.log").replace(old, new))
+
+
+def test_missing_die_area_raises():
+    with pytest.raises(FlowError):
+        flow_run.parse_die_area(case("flow_metrics.json").replace("die__area", "core__area"))
