@@ -1,7 +1,7 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 
-.PHONY: all setup gmid cosim model test whole replay-check signoff crossings flow clean
+.PHONY: all setup gmid cosim model test whole replay-check signoff crossings flow records plots clean
 all: setup gmid cosim model layout
 
 setup: build/setup.stamp
@@ -62,6 +62,21 @@ layout:
 
 rules: layout
 	$(PYTHON) tools/kitrules.py build/gds/cccii.gds
+
+# long records, outside CI: the model bench's fit at every corner and the records on it, the bandpass
+# at three codes and four BW settings, and a whole calibration at tt
+RECORDS ?= build/records
+records: all
+	signoff sim signoff/aurtune.toml model --corner tt,ss_cold,ff_hot --out $(RECORDS)/fits
+	$(PYTHON) tools/records.py --fits $(RECORDS)/fits --out $(RECORDS)/model
+	signoff sim signoff/aurtune.toml q --corner tt --at code=0,64,127 --out $(RECORDS)/codes
+	signoff sim signoff/aurtune.toml q --corner tt --at code=61 --at bw0=0,1 --at bw1=0,1 --out $(RECORDS)/bandwidths
+	signoff sim signoff/aurtune.toml whole --corner tt --out $(RECORDS)/whole
+
+# the datasheet's plots from the records
+plots:
+	$(PYTHON) tools/plots.py --codes $(RECORDS)/codes --bandwidths $(RECORDS)/bandwidths \
+	  --trajectory $(RECORDS)/whole/spec/whole/tt/trajectory.csv --thd $(RECORDS)/model/thd.csv --out doc
 
 # the calibration logic through the kit's OpenROAD flow, timed at slow and fast
 flow:

@@ -90,9 +90,9 @@ def write_trajectory(folder, vddd):
     done = np.interp(periods, time, data[:, 1]) > vddd / 2
     code = sum((np.interp(periods, time, data[:, 3 + 2 * bit]) > vddd / 2).astype(int) << bit for bit in range(7))
     with open(folder / "trajectory.csv", "w") as handle:
-        handle.write("time_us,code,cal_done\n")
+        handle.write("after_release_us,code,cal_done\n")
         for moment, value, finished in zip(periods, code, done):
-            handle.write(f"{moment * 1e6:.4f},{value},{int(finished)}\n")
+            handle.write(f"{moment * 1e6 - RELEASE_US:.4f},{value},{int(finished)}\n")
     (folder / "trajectory.txt").unlink()
 
 

@@ -322,3 +322,48 @@ Splitting the npn pair for the common centroid raised the loop delay
    collector and X nodes. The extracted loop delay rose from 1.64 to 1.86 ns at tt and to 1.99 ns at
    ff_hot, against the 2.0 ns of the ``cccii`` row. Q at the default setting moved from 1.98 to 2.00
    at code 64 (``q`` at tt).
+
+Model, logic bench and flow
+---------------------------
+
+These were found while building the Verilog-A model, its calibration deck and the logic bench, with
+hand-run decks and ``signoff sim`` runs of ``model`` and ``logic`` on 2026-12-25.
+
+The model's first operating point was NaN
+   The sinh law of the X terminals overflowed while Newton started from 0 V on every node, 1.4 V
+   from VREF. Beyond four times its small-signal range the law now goes on as a straight line.
+
+Every code bit of the model's calibration came out 1
+   The deck's own auto-zero and strobe bridges wrote to digital nodes named as those that
+   ``benchrun.logic`` gives the logic's outputs, so two drivers met on each and az and strobe sat
+   at half of VDDD. The deck's nodes now have names of their own.
+
+The model read −1.8% against the transistors at ff_hot
+   The symmetric sinh law missed that c2's Y terminal carries DC (+2.1% of Io2 at ff_hot), which
+   N2 can only balance through the X of c1, and that the mixed loop's Rx falls as DC leaves X. The
+   X law is now the mixed translinear one with a fitted skew. The cell runs also took vref 27 mV
+   low from a bias block left in its start-up hold, so they now take vref, vcn and vcp from the dac
+   run's operating point. The bench reads +0.12%, +0.22% and +0.08% (document 'Behavioural model',
+   section 'Results').
+
+The model's X node rang in a transient
+   The X terminal looks capacitive with a negative value at 2 MHz, and as a negative capacitance it
+   made NX unstable. It is now a lag on Ix.
+
+The model's calibration never settled its operating point
+   With the comparator's input exactly at its threshold, the analog and event solutions alternated
+   until ngspice gave up. The comparator has an offset of 1 µV.
+
+The logic bench ended two codes low at the top of the range
+   With the first model the calibration deck decided about 0.7% of fo below the tone, which is two
+   codes where one code is 0.5% of fo, and six of the 21 convergence cases missed. The logic acted
+   correctly on the decisions it got. The model now carries the cells' lags and the deck samples at
+   the ``delay`` cell's measured rise and fall delays, and every case ends on the nearest code or
+   the one above it (``python3 benches/logic.py``, 2026-12-25). The deck has no tone switch, Rcal
+   pole or preamp, which the ``delay`` cell centres in the circuit, so the model's lock stays about
+   half a code high.
+
+The flow's setup slack is set by the sign input
+   The latch output reaches the logic asynchronously and is retimed by two flip-flops. The flow's
+   constraints give it a 5 ns input bound and no hold check, so the worst setup slack (4.72 ns at
+   the slow corner) is that bound's, and register paths keep about 98 ns of the 125 ns period.

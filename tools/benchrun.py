@@ -52,8 +52,11 @@ def inline(text):
 CODE_BITS = [f"code{bit}" for bit in range(7)]
 
 
-def logic(vddd, release_us, bw=1):
-    """Clock, reset and BW pins through 50 Ohm, and the calibration logic through d_cosim into the core."""
+def logic(vddd, release_us, bw=1, reset=None):
+    """Clock, reset and BW pins through 50 Ohm, and the calibration logic through d_cosim into the core.
+
+    reset, if given, is the reset source's pwl points in place of one release at release_us.
+    """
     to_logic = "[bw1 bw0 sign rst_n clk]"
     from_logic = "[done cal strobe az tone half bwo1 bwo0 " + " ".join(reversed(CODE_BITS)) + "]"
     digital = lambda pins: "[" + " ".join("d" + pin for pin in pins.strip("[]").split()) + "]"
@@ -63,7 +66,7 @@ def logic(vddd, release_us, bw=1):
 * clock, reset and bandwidth through 50 Ohm with 200 ps edges
 Vclk clk_src 0 pulse(0 {vddd} 0 200p 200p 62.3n 125n)
 Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 {release_us}u 0 {release_us + 0.0002}u {vddd})
+Vrst rst_src 0 pwl({reset or f"0 0 {release_us}u 0 {release_us + 0.0002}u {vddd}"})
 Rrst rst_src rst_n 50
 Vbw0 bw0_src 0 {vddd * (bw & 1)}
 Rbw0 bw0_src bw0 50
