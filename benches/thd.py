@@ -26,10 +26,7 @@ Itone iin 0 sin(0 {peak_ua}u {fo})
 .options method=gear rshunt=1e11
 .control
 set num_threads=1
-set wr_singlescale
-save v.xbp.vsense#branch
-tran {1 / fo / 400} {stop} {start} {1 / fo / 400}
-wrdata tone.txt v.xbp.vsense#branch
+{benchrun.tone_record(fo, start, stop)}
 .endc
 .end
 """

@@ -34,7 +34,9 @@ Findings
      - high
      - ``cal_ctrl`` decides each bit on the pair that ends in the fourth period only, and the tone
        starts with the MSB trial at reset release.
-     - ``tests/logic/sign_decoder_tb.sv`` (through pytest); ``whole`` at every corner.
+     - ``tests/logic/sign_decoder_tb.sv`` (through pytest); ``whole`` at every corner; the ``logic``
+       bench, whose calibrations run around the model with the cells' fitted lags and end within
+       one code of the model's nearest code from 21 starting points over the code range.
    * - 2
      - One-sided truncation. The search leaves fo 0 to 1 LSB below the tone.
      - medium
@@ -69,12 +71,16 @@ Findings
    * - 7
      - The model bench had no transistor fo to compare with.
      - medium
-     - Not built yet. The model and its bench are pending.
-     - ``model`` row, pending.
+     - The ``model`` bench fits the model at the corner, calibrates it with the logic and then runs
+       the transistor core in AC at the model's code, about 30 s of one core a corner. It reads
+       +0.12%, +0.22% and +0.08% at tt, ss_cold and ff_hot (document 'Behavioural model', section
+       'Results').
+     - ``model`` row (model_agreement) at every corner.
    * - 8
      - CI time was underestimated.
      - medium
-     - The planted fault aims at ``q``. Bench run times are recorded below.
+     - The planted circuit faults aim at ``q`` and ``model``, the logic fault at ``logic``. Bench
+       run times are recorded below.
      - Run times table.
    * - 9
      - Excess phase around the biquad loop raises Q.

@@ -155,10 +155,30 @@ def fail(message):
     sys.exit(1)
 
 
-def bandpass(settings, code, average_ua, folder, bw=1):
-    """Centre and Q of the bandpass in run mode at one code and BW setting, from an AC run."""
+def tone_record(fo, start, stop):
+    """Transient lines that keep the bandpass output current from start to stop, 400 points a period."""
+    return f"""set wr_singlescale
+save v.xbp.vsense#branch
+tran {1 / fo / 400} {stop} {start} {1 / fo / 400}
+wrdata tone.txt v.xbp.vsense#branch"""
+
+
+# The sweep starts above the input highpass corner (62 to 174 kHz), where the bandpass alone rises.
+AC_SWEEP = """set wr_singlescale
+ac dec 60 300k 100meg
+wrdata ac.txt i(v.xbp.vsense)"""
+
+
+def bandpass_from(folder):
+    """Centre and Q from the ac.txt that AC_SWEEP wrote."""
     import measure
 
+    data = measure.read_columns(folder / "ac.txt", 3)
+    return measure.bandpass_centre(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
+def bandpass(settings, code, average_ua, folder, bw=1):
+    """Centre and Q of the bandpass in run mode at one code and BW setting, from an AC run."""
     deck = preamble(settings, f"aurtune bandpass at code {code}, {average_ua} uA average", parents=False) + f"""
 .param code={code} bw0={bw & 1} bw1={bw >> 1 & 1}
 .include $ROOT/benches/runmode.spice
@@ -168,16 +188,12 @@ Xpd iin 0 photodiode average={average_ua}u
 .options method=gear rshunt=1e11
 .control
 set num_threads=1
-set wr_singlescale
-* The sweep starts above the input highpass corner (62 to 174 kHz), where the bandpass alone rises.
-ac dec 60 300k 100meg
-wrdata ac.txt i(v.xbp.vsense)
+{AC_SWEEP}
 .endc
 .end
 """
     run_ngspice(deck, folder, "ac")
-    data = measure.read_columns(folder / "ac.txt", 3)
-    return measure.bandpass_centre(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return bandpass_from(folder)
 
 
 def run_bench(main):

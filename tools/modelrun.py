@@ -145,9 +145,7 @@ Xhp hp 0 outload
 .control
 pre_osdi {OSDI}
 set num_threads=1
-set wr_singlescale
-ac dec 60 300k 100meg
-wrdata ac.txt i(v.xbp.vsense)
+{benchrun.AC_SWEEP}
 .endc
 .end
 """
@@ -155,10 +153,7 @@ wrdata ac.txt i(v.xbp.vsense)
 
 def bandpass(params, vddd, code, folder, **options):
     """Centre and Q of the model's bandpass at one code, from an AC run."""
-    import measure
-
     if not OSDI.is_file():
         raise BenchError(f"no {OSDI}; run make")
     benchrun.run_ngspice(ac_deck(params, vddd, code, **options), Path(folder), "ac")
-    data = measure.read_columns(Path(folder) / "ac.txt", 3)
-    return measure.bandpass_centre(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return benchrun.bandpass_from(Path(folder))

@@ -50,15 +50,20 @@ def bandpass_plot(folder, runs, labels, title, out):
     save(fig, out)
 
 
-def trajectory_plot(path, out):
+def read_rows(path):
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         raise SystemExit(f"no rows in {path}")
+    return rows
+
+
+def trajectory_plot(path, out):
+    rows = read_rows(path)
     time = np.array([float(row["after_release_us"]) for row in rows])
     code = np.array([int(row["code"]) for row in rows])
     done = np.array([int(row["cal_done"]) for row in rows])
-    fig, axes = figure("Calibration from reset release, whole circuit at tt", "time (us)", "CODE")
+    fig, axes = figure("Calibration, whole circuit at tt, extracted cccii", "time after reset release (us)", "CODE")
     axes.step(time, code, where="mid")
     if done.any():
         axes.axvline(time[np.argmax(done)], color="grey", linestyle=":", label="CAL_DONE")
@@ -67,10 +72,7 @@ def trajectory_plot(path, out):
 
 
 def thd_plot(path, out):
-    with open(path) as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows:
-        raise SystemExit(f"no rows in {path}")
+    rows = read_rows(path)
     fig, axes = figure("Bandpass THD against tone amplitude at fo, model", "tone peak (uA)", "THD (%)")
     for corner in sorted({row["corner"] for row in rows}):
         chosen = [row for row in rows if row["corner"] == corner]

@@ -55,10 +55,7 @@ Xhp hp 0 outload
 .control
 pre_osdi {modelrun.OSDI}
 set num_threads=1
-set wr_singlescale
-save v.xbp.vsense#branch
-tran {1 / fo / 400} {stop} {start} {1 / fo / 400}
-wrdata tone.txt v.xbp.vsense#branch
+{benchrun.tone_record(fo, start, stop)}
 .endc
 .end
 """

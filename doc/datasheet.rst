@@ -1,0 +1,383 @@
+aurtune datasheet
+=================
+
+aurtune is a self-calibrating current-mode bandpass filter in IHP SG13G2. It takes the current of
+an optical transceiver's monitor photodiode and passes its 2.00 MHz supervisory tone to a
+high-impedance current output. At start-up a successive-approximation loop trims the filter's bias
+until the bandpass centre sits on a tone derived from the 8 MHz clock, so the centre lands within
+±3% of 2.00 MHz at every corner without a trim at test.
+
+The filter is the plus-type CCCII universal biquad of Minaei and Türköz ("Current-Mode Electronically
+Tunable Universal Filter Using Only Plus-Type Current Controlled Conveyors and Grounded
+Capacitors", section II): five CCCII+ cells and three grounded MIM capacitors, with lowpass, bandpass
+and highpass outputs. Every cell is a mixed translinear conveyor (an npn13G2 pair and a
+weak-inversion PMOS pair in the loop), so its X resistance falls as 1/Io and one 7-bit current DAC
+moves the centre without moving Q. A 2-bit pin sets the bandwidth.
+
+Block diagram
+-------------
+
+::
+
+ IREF ─► bias ──► VREF, VDUMP, VLOAD, cascode gates, bias sinks, start-up hold
+ CODE, BW ─► level shifters ─► DAC ──► Io1..Io4 (BW trims Io4)
+ IIN ─► input cccii ─Z─► highpass ─► steer ─┬─► N1 (after CAL_DONE)
+                                            └─► VDUMP (reset and calibration)
+           calibration tone ──► N1 ──► biquad: 5 x cccii, C1 C2 C3
+                                        │ BP, HP ─► pins
+                                        └ c3 Z ─► steer ─┬─► LP pin (after CAL_DONE)
+                                                          └─► Rcal ─► detector (calibration)
+ CLK, RST_N ─► calibration logic (VDDD) ◄── detector sign
+                 └── CODE, tone, auto-zero, strobe, cal, CAL_DONE
+
+Pins
+----
+
+=========== ====== ========= ==========================================================
+Pin         Dir    Level     Function
+=========== ====== ========= ==========================================================
+VDDA        supply 3.3 V     analog supply, 3.0 to 3.6 V
+VDDD        supply 1.2 V     logic supply, 1.08 to 1.32 V
+VSS         supply 0 V       ground of both supplies
+IIN         in     analog    photodiode current, held near 1.4 V by the input cell
+LP, BP, HP  out    analog    current outputs, into loads held near 1.4 V
+IREF        in     analog    10 µA reference current into the pin
+CLK         in     VDDD      8 MHz clock
+RST_N       in     VDDD      low holds the logic in reset, rising starts calibration
+BW[1:0]     in     VDDD      bandwidth setting, 01 by default, read after calibration
+CODE[6:0]   out    VDDD      calibrated code, for test
+CAL_DONE    out    VDDD      high once calibration is complete
+=========== ====== ========= ==========================================================
+
+The bandpass output is inverted with respect to IIN. Each output delivers its current into 10 kΩ
+and 1 pF or less, held at 1.4 V, which is the load every result below was taken with.
+
+Operating conditions
+--------------------
+
+======================================= =============================
+Condition                               Range
+======================================= =============================
+VDDA                                    3.0 to 3.6 V
+VDDD                                    1.08 to 1.32 V
+Temperature                             −40 to 85 °C
+IREF                                    10 µA, source impedance 10 MΩ or more
+CLK                                     8.00 MHz, 200 ps edges
+Photodiode average at IIN               −2 to +2 µA, 2 pF and 10 MΩ source
+Supervisory tone at IIN                 up to 0.5 µA peak for the THD figure
+======================================= =============================
+
+The three corners are tt (3.3 V, 27 °C, typical models), ss_cold (slow, 3.0 V, −40 °C, passives and
+HBT at wcs, VDDD 1.08 V) and ff_hot (fast, 3.6 V, 85 °C, passives and HBT at bcs, VDDD 1.32 V).
+
+Calibration
+-----------
+
+Calibration starts on the rising edge of RST_N and needs no action from the host. While RST_N is
+low the filter's input is steered to a dump node and the code sits at 64. From reset release the
+logic runs as follows, in clocks of CLK:
+
+1. A ±1.5 µA square tone at CLK/4 (2.00 MHz) is injected into the filter, and the lowpass output
+   is steered into a 10 kΩ resistor that the detector reads.
+2. Seven trials of 16 clocks (four tone periods) set the code from the MSB down. Each trial is
+   judged on the detector pair that ends in its fourth tone period: an auto-zero sample one clock
+   after the tone's falling edge and a latched comparison one clock after the next rising edge. A
+   bit is kept when the lowpass fell across the pair, which means that the centre is still below
+   the tone.
+3. Two votes of four decisions follow, 20 clocks each, the first at the final code and the second
+   at the code above. The code steps one down on three votes of four for "above", or one up on
+   three votes of four for "below", so one wrong decision in the search can still be undone.
+4. CAL_DONE rises 152 clocks (18.88 µs at 8 MHz) after reset release. The DAC then adds half an
+   LSB, the BW pins take effect, the tone and detector power down, and the photodiode current is
+   steered onto the filter.
+
+During calibration the bandwidth is held at BW = 01 whatever the pins say, so the BW pins do not
+move the lock point. A reset during calibration restarts it from the MSB trial.
+
+Results
+-------
+
+Figures marked CI come from ``signoff run`` inside ``.ci/run`` on a clean clone of RUN_CI. The cccii cell is
+drawn and its extracted netlist stands in all six positions, every other block is simulated from its
+schematic with estimated wire loads, and the logic acts through d_cosim. The column Source says
+which of model, schematic or extracted layout each figure comes from. A limit is the
+specification's unless marked as the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Centre error after calibration, worst of −2, 0, +2 µA average
+     - ±3%
+     - +0.36%
+     - +0.70%
+     - −0.36%
+     - whole
+   * - Calibrated code
+     -
+     - 61
+     - 55
+     - 61
+     - whole
+   * - Calibration time after reset release
+     - 20 µs
+     - 18.88 µs
+     - 18.88 µs
+     - 18.88 µs
+     - whole
+   * - Supply power of both supplies, calibrated
+     - 2.6 mW at tt
+     - 1.11 mW
+     - 0.97 mW
+     - 1.24 mW
+     - whole
+   * - Q at codes 0, 64 and 127, BW = 01
+     - 1.6 to 2.4
+     - 1.97, 2.00, 2.02
+     - 1.97, 2.02, 2.05
+     - 1.96, 1.98, 2.00
+     - q
+   * - Step response at BW = 00, late over early ringing
+     - 0.1
+     - 0.0079
+     - 0.0071
+     - 0.0066
+     - step
+   * - THD at 0.5 µA peak at fo
+     - 2%
+     - 1.37%
+     - 1.65%
+     - 1.22%
+     - thd
+   * - THD at 1 µA peak at fo (stretch, missed)
+     - 1%
+     - 2.73%
+     - 3.28%
+     - 2.44%
+     - thd
+   * - Centre error under mismatch, 20 samples, worst of −2, 0, +2 µA
+     - ±3%
+     - −0.87% to +0.54%
+     -
+     -
+     - mismatch
+   * - Model against transistors on calibrated fo
+     - ±2%
+     - +0.12%
+     - +0.22%
+     - +0.08%
+     - model
+   * - Model's calibrated code
+     -
+     - 61
+     - 54
+     - 62
+     - model
+   * - Largest npn13G2 VCE over the run (own row)
+     - 1.5 V
+     - 0.846 V
+     - 1.357 V
+     - 0.927 V
+     - whole
+   * - N1, N2 from their operating point at reset release (own rows)
+     - 20 mV
+     - 2.9, 1.8 mV
+     - 7.3, 4.0 mV
+     - 1.9, 6.9 mV
+     - startup
+
+All figures in the table come from transistors with the extracted cccii and schematic blocks, except
+the two model rows, which compare the model (fitted at the corner) with the same transistors. The
+mismatch row replays the calibration on each sample's own core (README, section 'Results'). The logic
+passes its own bench (165 checks, 0 failures, ``logic``) and its Icarus reset test (0 unknown
+outputs). Routed by the kit's OpenROAD flow, it meets timing at the slow and fast corners with a 5%
+derate (worst setup slack 4.72 ns, worst hold slack 0.141 ns) with no routing violation (``flow``).
+The README's results table holds the rest of the project's own rows.
+
+Uncalibrated centre and code range
+----------------------------------
+
+The centre before calibration is that of code 64, where RST_N leaves it. The ``q`` bench gives it
+on transistors at BW = 01:
+
+=========================================  =============  ===========  ==========================
+Case                                       fo at code 64  Error        Run
+=========================================  =============  ===========  ==========================
+tt                                         2.050 MHz      +2.5%        CI
+ss_cold                                    2.148 MHz      +7.4%        CI
+ff_hot                                     2.037 MHz      +1.8%        CI
+ss, −40 °C, 3.6 V, passives wcs            2.307 MHz      +15.3%       crossings (RQ)
+ff, 85 °C, 3.0 V, passives bcs             1.955 MHz      −2.3%        crossings (RQ)
+ff, 85 °C, 3.3 V, passives wcs             1.633 MHz      −18.4%       crossings (RQ)
+ss, −40 °C, 3.3 V, passives bcs            2.730 MHz      +36.5%       crossings (RQ)
+tt, 85 °C, 3.3 V, cap wcs                  1.592 MHz      −20.4%       crossings (RQ)
+=========================================  =============  ===========  ==========================
+
+The crossings were run with ``signoff sim signoff/crossings/crossings.toml q --at code=64`` at the
+five crossing corners on 2026-12-25 (RQ in the table).
+
+Under mismatch at tt (the 20 fixed-seed samples of the ``mismatch`` bench in CI) the calibrated
+codes run from 40 to 82. Referred back to code 64 through the fo-per-code law of ``q`` at tt
+(fo ∝ (64 + CODE)^0.89), that is an uncalibrated centre of 1.77 to 2.40 MHz, or −11% to +20%.
+These are derived, not simulated at code 64.
+
+Over the corners, the crossings and mismatch the calibrated codes run from 27 (ss, −40 °C, passives
+bcs) to 100 (tt, 85 °C, cap wcs), which is 74 of the 128 codes, or 58% of the range. That leaves 27
+codes at each end, about ±15% of fo near the ends of the range.
+
+Supply power
+------------
+
+=======================  =========  =========  =========  ==========================================
+Supply                   tt         ss_cold    ff_hot     Source
+=======================  =========  =========  =========  ==========================================
+VDDA, calibrated         1.11 mW    0.97 mW    1.24 mW    ``whole``, extracted cccii (CI)
+VDDD, analog side        0.00 mW    0.00 mW    0.00 mW    ``whole``, level shifters and dshift (CI)
+VDDD, logic              16.5 µW at the slow corner, 24.8 µW at the fast corner     ``flow`` (CI)
+=======================  =========  =========  =========  ==========================================
+
+The specification's limit is 2.6 mW for both supplies at tt, 3.3 V and 27 °C, calibrated. The
+``whole`` bench averages the supply currents over the last 2 µs of its run, after CAL_DONE, when the
+detector and tone are powered down. It leaves the logic out, because d_cosim runs it as an event
+model. The logic's figure is the flow's power report of the routed block at 8 MHz with OpenSTA's
+default activity (every input toggling 0.1 times a clock period). In run mode the logic's registers
+hold still, so the clock tree takes most of it.
+
+Detector noise
+--------------
+
+ngspice has no periodic noise analysis and its transients are noiseless, so the noise of a
+detector decision is an estimate. The ``mismatch`` bench runs ``.noise`` of the whole core in its
+calibration state between the Rcal node and VLOAD and weights it by 4 sin²(ωT/4) for the sampled
+pair. Over the 20 samples of CI it reads 0.24% to 0.42% of fo rms a decision, against the
+0.44% line of the fo budget (design review, section 'Fo budget after the highpass'). The final
+votes take three of four decisions to step, so a single noisy decision does not move the code.
+
+Area
+----
+
+``python3 tools/area.py`` gives the drawn cccii from its GDS and estimates every other block from
+its schematic devices (run on 2026-12-25):
+
+=============================  ========  ===========  ====================================================
+Block                          Count     µm²          Source
+=============================  ========  ===========  ====================================================
+cccii                          6         16,373       drawn (82.5 × 33.1 µm each)
+biquad capacitors C1, C2, C3   1         33,192       estimated, plates plus a 0.6 µm border
+dac                            1         58,987       estimated
+bias                           1         23,922       estimated
+detector, caltone, highpass    1 each    14,323       estimated
+steer, delay, lsup, dshift     19        5,276        estimated
+precharge switches in core     3         121          estimated
+calibration logic              1         24,874       flow, die at 30% core utilization (CI)
+Total                                    about 0.18 mm²
+=============================  ========  ===========  ====================================================
+
+The estimate takes each device's footprint with its contacts and multiplies it by the fill factor
+that the drawn cccii shows over its own devices (5.3). That factor comes from a small cell full of
+ties and short devices, so it is pessimistic for the dac's long, regular stacks. The devices alone
+take 60,006 µm² outside the cccii, which bounds the estimate from below. The logic's standard cells
+take 4,841 µm² of its 24,874 µm² die.
+
+Responses
+---------
+
+The plots are drawn by ``make plots`` (``tools/plots.py``) from the runs of ``make records``
+(its steps, run one by one on 2026-12-25). The responses and the calibration come from the transistors with the extracted cccii,
+the THD from the model.
+
+.. image:: bandpass_codes.png
+
+.. image:: bandpass_bw.png
+
+At CODE = 61 the four BW settings give Q of 2.61, 1.99, 1.62 and 1.38 with fo within 0.05% of each
+other (``q`` at tt).
+
+.. image:: calibration.png
+
+.. image:: thd_model.png
+
+The drawn cccii cell, with the npn13G2 pair in common centroid, is shown in the document 'cccii
+layout'.
+
+Long records on the model
+-------------------------
+
+Records too long for CI run on the Verilog-A model, with the parameters that the ``model`` bench
+fits at each corner, as the make target ``make records``. The figures below come from its steps, run one by one on
+2026-12-25. The model calibrates with
+the logic through d_cosim and its fo is read from an AC run at its final code. The model and where
+it differs from the transistors are described in the document 'Behavioural model'.
+
+Calibrated centre error against IREF, the reference current scaled with every bias current it
+feeds:
+
+===========  ==============  ==============  ==============
+IREF         tt              ss_cold         ff_hot
+===========  ==============  ==============  ==============
+8 µA         +0.20% (92)     −0.25% (83)     +0.08% (93)
+9 µA         +0.47% (75)     +0.02% (67)     +0.43% (76)
+10 µA        +0.45% (61)     +0.14% (54)     +0.48% (62)
+11 µA        −0.01% (49)     −0.06% (43)     +0.10% (50)
+12 µA        +0.39% (40)     −0.11% (34)     +0.58% (41)
+===========  ==============  ==============  ==============
+
+The code is given in parentheses. Calibration absorbs IREF over ±20% at every corner.
+
+The photodiode average does not reach the filter's integrators, so the calibrated centre moves by
+less than 0.1% over −2 to +2 µA at every corner (+0.41% to +0.48% at tt, +0.10% to +0.16% at
+ss_cold, +0.44% to +0.51% at ff_hot). Calibration with the 0.5 µA supervisory tone present at IIN
+on −2, 0 and +2 µA of average ends on the same code as without it at every corner, because the
+input is steered to the dump node until CAL_DONE. In the model that steering is ideal. The
+transistor ``whole`` bench calibrates with the tone and +2 µA present at every corner.
+
+The centre drifts with temperature after calibration, because Rx follows VT while the reference
+current does not. Calibrated at 27 °C (code 61, tt):
+
+===========  ==============  =============================
+Temperature  Model           Transistors at code 61 (q)
+===========  ==============  =============================
+−40 °C       +29.2%          +25.0%
+0 °C         +10.4%          +9.0%
+27 °C        +0.45%          +0.33%
+50 °C        −6.7%           −6.0%
+85 °C        −15.8%          −14.4%
+===========  ==============  =============================
+
+The transistor column comes from the ``q`` bench at tt with only the temperature changed
+(``signoff sim signoff/aurtune.toml q --corner tt --at code=61 --at temp=-40,0,50,85``,
+2026-12-25). The model takes Rx·Io in proportion to absolute temperature from its fit at 27 °C and
+overstates the drift by up to a sixth, because the cells' Rx·Io does not follow VT exactly. So the
+centre stays within ±3% for about ±9 °C around the calibration temperature. A part that must hold
+its centre over a wider swing must be recalibrated (RST_N pulsed) after the temperature has moved.
+
+THD of the bandpass output for a tone at the model's own fo, at the calibrated code:
+
+=============  ========  ========  ========  ========  ========  ========
+Peak           0.25 µA   0.5 µA    0.75 µA   1 µA      1.5 µA    2 µA
+=============  ========  ========  ========  ========  ========  ========
+tt             0.67%     1.35%     2.02%     2.69%     4.01%     5.31%
+ss_cold        0.80%     1.59%     2.38%     3.17%     4.73%     6.25%
+ff_hot         0.63%     1.25%     1.88%     2.50%     3.74%     4.95%
+=============  ========  ========  ========  ========  ========  ========
+
+The distortion grows in proportion to the amplitude, so the second harmonic of the mixed loop's
+lopsided X law sets it at these levels. At 0.5 and 1 µA the model lies within about 5% of the transistors' ``thd`` bench
+(1.37% and 2.73% at tt in CI). By the model, the specification's 2% holds up to about 0.6 µA peak at
+every corner, and the 1% stretch figure only up to about 0.3 µA peak.
+
+Known limits
+------------
+
+* THD at 1 µA peak misses the stretch figure of 1% at every corner (2.4% to 3.3% on transistors).
+  It is printed and gates nothing.
+* The centre tracks temperature after calibration (section 'Long records on the model'). Background
+  recalibration while the link carries traffic is not part of this version.
+* Every block but the cccii is simulated from its schematic with estimated wire loads, and the area
+  outside the cccii is an estimate.
+* The detector noise is an estimate from ``.noise``.
