@@ -84,9 +84,11 @@ logic runs as follows, in clocks of CLK:
    after the tone's falling edge and a latched comparison one clock after the next rising edge. A
    bit is kept when the lowpass fell across the pair, which means that the centre is still below
    the tone.
-3. Two votes of four decisions follow, 20 clocks each, the first at the final code and the second
-   at the code above. The code steps one down on three votes of four for "above", or one up on
-   three votes of four for "below", so one wrong decision in the search can still be undone.
+3. Two votes of 20 clocks follow, each counting four decisions after dropping the first pair. The
+   first, at the code the search left, steps the code one down when three or four decisions read
+   "above". Otherwise the second is taken at the code above, which is kept when three or four
+   decisions there read "below". So one wrong decision in the search can still be undone in either
+   direction.
 4. CAL_DONE rises 152 clocks (18.88 µs at 8 MHz) after reset release. The DAC then adds half an
    LSB, the BW pins take effect, the tone and detector power down, and the photodiode current is
    steered onto the filter.
@@ -97,10 +99,9 @@ move the lock point. A reset during calibration restarts it from the MSB trial.
 Results
 -------
 
-Figures marked CI come from ``signoff run`` inside ``.ci/run`` on a clean clone of RUN_CI. The cccii cell is
+Figures marked CI come from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 1838a86 on 2026-12-25. The cccii cell is
 drawn and its extracted netlist stands in all six positions, every other block is simulated from its
-schematic with estimated wire loads, and the logic acts through d_cosim. The column Source says
-which of model, schematic or extracted layout each figure comes from. A limit is the
+schematic with estimated wire loads, and the logic acts through d_cosim. A limit is the
 specification's unless marked as the project's own.
 
 .. list-table::
@@ -238,15 +239,17 @@ Supply                   tt         ss_cold    ff_hot     Source
 =======================  =========  =========  =========  ==========================================
 VDDA, calibrated         1.11 mW    0.97 mW    1.24 mW    ``whole``, extracted cccii (CI)
 VDDD, analog side        0.00 mW    0.00 mW    0.00 mW    ``whole``, level shifters and dshift (CI)
-VDDD, logic              16.5 µW at the slow corner, 24.8 µW at the fast corner     ``flow`` (CI)
 =======================  =========  =========  =========  ==========================================
+
+The routed calibration logic draws 16.5 µW from VDDD at the flow's slow corner (1.08 V, 125 °C), by
+the flow's power report (``flow``, CI).
 
 The specification's limit is 2.6 mW for both supplies at tt, 3.3 V and 27 °C, calibrated. The
 ``whole`` bench averages the supply currents over the last 2 µs of its run, after CAL_DONE, when the
 detector and tone are powered down. It leaves the logic out, because d_cosim runs it as an event
 model. The logic's figure is the flow's power report of the routed block at 8 MHz with OpenSTA's
-default activity (every input toggling 0.1 times a clock period). In run mode the logic's registers
-hold still, so the clock tree takes most of it.
+default activity (every input toggling 0.1 times a clock period), which overstates the run mode,
+where only the clock and the retiming flip-flops toggle.
 
 Detector noise
 --------------
@@ -275,14 +278,14 @@ detector, caltone, highpass    1 each    14,323       estimated
 steer, delay, lsup, dshift     19        5,276        estimated
 precharge switches in core     3         121          estimated
 calibration logic              1         24,874       flow, die at 30% core utilization (CI)
-Total                                    about 0.18 mm²
+Total                                    177,068
 =============================  ========  ===========  ====================================================
 
 The estimate takes each device's footprint with its contacts and multiplies it by the fill factor
 that the drawn cccii shows over its own devices (5.3). That factor comes from a small cell full of
 ties and short devices, so it is pessimistic for the dac's long, regular stacks. The devices alone
 take 60,006 µm² outside the cccii, which bounds the estimate from below. The logic's standard cells
-take 4,841 µm² of its 24,874 µm² die.
+take 4,841 µm² of its 24,874 µm² die. The whole comes to about 0.18 mm².
 
 Responses
 ---------

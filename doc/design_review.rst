@@ -453,10 +453,12 @@ mismatch.
 Bench run times
 ---------------
 
-Wall time of one run in the ``.ci/run`` of 2026-12-25 on a clean clone, with the machine shared by
-the crossings run, so the times are up to twice those of an idle machine. The whole of ``.ci/run``
-took 32 minutes on 8 cores and 185 CPU minutes, the planted faults included. The ``whole`` bench is
-the longest single run and ``mismatch`` the largest in total.
+Wall time of one run in the ``.ci/run`` of 2026-12-25 on a clean clone of commit 65903c9, with the
+machine shared by the crossings run, so the times are up to twice those of an idle machine. The
+``model``, ``logic`` and ``flow`` rows come from the ``.ci/run`` on a clean clone of commit 1838a86,
+which took 24 minutes on 8 cores with nothing else running, the three planted faults included
+(62 s for the faults). The ``whole`` bench is the longest single run and ``mismatch`` the largest
+in total.
 
 .. list-table::
    :header-rows: 1
@@ -475,5 +477,11 @@ the longest single run and ``mismatch`` the largest in total.
      - about 1 min a corner
    * - q, step
      - under 30 s a code, three codes a corner
-   * - cccii, dac, lsup, highpass, zcompliance, logic
+   * - model
+     - about 35 s a corner
+   * - logic
+     - about 25 s, 28 calibrations of the model and the Icarus reset test
+   * - flow
+     - about 2 min, no corners
+   * - cccii, dac, lsup, highpass, zcompliance
      - a few seconds each (detector about 100 s)
