@@ -9,7 +9,9 @@ Rref iref 0 10meg
 Xbias iref vref vdump vload vcn vcp ib_dac ib_in ib_c5 ib_tone ib_det ib_block hold vdda 0 bias
 * bias sinks into a fixed load
 Vsinks sinks 0 {vdd-0.8}
-Vdac sinks ib_dac 0
+* ib_dac into a copy of the dac's reference diode, which the start-up circuit senses before it lets hold go
+XMRa ar ib_dac vdda vdda sg13_hv_pmos w=0.3u l=10u m=318 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRb ib_dac ib_dac ar vdda sg13_hv_pmos w=0.3u l=10u m=318 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Vin sinks ib_in 0
 Vc5 sinks ib_c5 0
 Vtone sinks ib_tone 0
@@ -81,6 +83,17 @@ echo "rx_io_8u_mv = $&rx_io_8u"
 echo "rx_io_20u_mv = $&rx_io_20u"
 echo "rx_io_40u_mv = $&rx_io_40u"
 echo "npn_vce_max_v = $&vce_max"
+
+* bias levels that benches/cccii_cell.sp takes over
+op
+let vref_v = v(vref)
+let vcn_v = v(vcn)
+let vcp_v = v(vcp)
+let hold_v = v(hold)
+echo "vref_v = $&vref_v"
+echo "vcn_v = $&vcn_v"
+echo "vcp_v = $&vcp_v"
+echo "hold_v = $&hold_v"
 
 * alpha and X to Z delay at Io1 and Io2
 let k = 0

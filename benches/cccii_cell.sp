@@ -1,9 +1,9 @@
 cccii cell alone: Rx*Io, alpha, delays, Z resistance and npn VCE, bias from bench sources
 
 * Each corner of signoff/cccii.toml gives vcn_drop, vcp_drop and vref_share. They are the bias block's
-* vcn and vcp below vdd and its vref as a fraction of vdd, read from the operating point of
-* benches/cccii.sp at that corner (vcn 2.943, 2.695, 3.193 V; vcp 1.107, 0.588, 1.634 V;
-* vref 1.383, 1.167, 1.637 V at tt, ss_cold, ff_hot).
+* vcn and vcp below vdd and its vref as a fraction of vdd, as benches/cccii.sp prints them at that
+* corner (vcn 2.943, 2.695, 3.193 V; vcp 1.107, 0.588, 1.634 V; vref 1.411, 1.191, 1.637 V at tt,
+* ss_cold, ff_hot).
 .param io_bias=2u rhold=1e12
 
 * supply and bias sources

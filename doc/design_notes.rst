@@ -367,3 +367,11 @@ The flow's setup slack is set by the sign input
    The latch output reaches the logic asynchronously and is retimed by two flip-flops. The flow's
    constraints give it a 5 ns input bound and no hold check, so the worst setup slack (4.72 ns at
    the slow corner) is that bound's, and register paths keep about 98 ns of the 125 ns period.
+
+The cccii bench ran its bias block in start-up hold
+   Its bias sinks went into a fixed 2.5 V source, so the start-up circuit, which senses the dac's
+   reference diode on ib_dac, never saw the dac come up and held ``hold`` high. vref then sat 27 mV
+   low at tt and ss_cold, and Rx·Io read 0.3% high. Found by the model bench's dac run, which has the
+   real dac. ib_dac now goes into a copy of the dac's reference diode, ``hold`` reads 0 and vref
+   1.411, 1.191 and 1.637 V (``signoff sim signoff/aurtune.toml cccii``, 2026-12-25). The cell bench
+   of ``signoff/cccii.toml`` takes the new vref at tt and ss_cold.

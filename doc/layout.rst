@@ -102,8 +102,9 @@ The spec row of this configuration is the loop delay of the cell bench (X to Z a
 and X to Z at Io2), at most 2.0 ns. The bench ``benches/cccii_cell.sp`` holds the extracted cell
 alone. Io is sunk by a bench current source, vcn and vcp come from bench sources through 1 kOhm,
 and Y is driven from a vref source through 20 Ohm. The source values are the bias block's outputs
-at each corner, read from the operating point of ``benches/cccii.sp`` on 2026-12-25 and written into the corners
-of ``signoff/cccii.toml`` as offsets from vdd (vcn, vcp) and a fraction of vdd (vref).
+at each corner, as ``benches/cccii.sp`` prints them (``signoff sim signoff/aurtune.toml cccii``,
+2026-12-25, after the bench's bias block was given the dac's reference diode as its load), written
+into the corners of ``signoff/cccii.toml`` as offsets from vdd (vcn, vcp) and a fraction of vdd (vref).
 
 .. list-table:: Bias values of the cell bench
    :header-rows: 1
@@ -115,11 +116,11 @@ of ``signoff/cccii.toml`` as offsets from vdd (vcn, vcp) and a fraction of vdd (
    * - tt, 3.3 V
      - 2.943
      - 1.107
-     - 1.383
+     - 1.411
    * - ss_cold, 3.0 V
      - 2.695
      - 0.588
-     - 1.167
+     - 1.191
    * - ff_hot, 3.6 V
      - 3.193
      - 1.634
@@ -129,9 +130,9 @@ With the single npn layout, the cell bench gave the same loop delay as the old b
 schematic to within 2 ps at every corner (1.642, 1.500 and 1.774 ns).
 
 The table below gives the figures of the current layout. The extracted columns come from
-``signoff run signoff/cccii.toml`` on 2026-12-25 (the ``.ci/run`` of that day read the same loop
-delays), and the schematic column from
-``signoff sim signoff/cccii.toml cccii --schematic``, both with the split npn pair.
+``signoff run signoff/cccii.toml`` on 2026-12-25 with the corrected vref at tt and ss_cold, and the
+schematic column from ``signoff sim signoff/cccii.toml cccii --schematic`` earlier that day with the
+old vref, which was not rerun. Both have the split npn pair.
 
 .. list-table:: Cell bench figures
    :header-rows: 1
@@ -145,17 +146,17 @@ delays), and the schematic column from
      - npn VCE max (V)
    * - tt
      - 1.59
-     - 1.855
-     - 17.07
+     - 1.853
+     - 17.02
      - 0.9791
-     - 49.5
+     - 49.6
      - 0.745
    * - ss_cold
      - 1.47
-     - 1.698
-     - 14.43
+     - 1.695
+     - 14.38
      - 0.9805
-     - 39.6
+     - 39.8
      - 0.825
    * - ff_hot
      - 1.71
