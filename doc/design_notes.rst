@@ -357,9 +357,9 @@ The model's calibration never settled its operating point
 The logic bench ended two codes low at the top of the range
    With the first model the calibration deck decided about 0.7% of fo below the tone, which is two
    codes where one code is 0.5% of fo, and six of the 21 convergence cases missed. The logic acted
-   correctly on the decisions it got. The model now carries the cells' lags and the deck samples at
-   the ``delay`` cell's measured rise and fall delays, and every case ends on the nearest code or
-   the one above it (``python3 benches/logic.py``, 2026-12-25). The deck has no tone switch, Rcal
+   correctly on the decisions it got. The model now carries the cells' fitted lags, the deck samples
+   5.74 ns after the auto-zero and strobe edges (the ``delay`` cell at tt, from the model bench's
+   delay run), and every case ends on the nearest code or the one above it (``python3 benches/logic.py``, 2026-12-25). The deck has no tone switch, Rcal
    pole or preamp, which the ``delay`` cell centres in the circuit, so the model's lock stays about
    half a code high.
 
