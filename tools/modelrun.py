@@ -126,9 +126,10 @@ def calibrate(params, vddd, folder, name="calibration", **options):
     return code_from_levels(values, vddd), values["cal_time_us"]
 
 
-def ac_deck(params, vddd, code, bw=1, average_ua=0.0, half=1, temp=27.0):
+def run_mode(params, vddd, code, bw=1, average_ua=0.0, half=1, temp=27.0):
+    """The model in run mode at one code, with the photodiode and the pin loads, and no analysis."""
     levels = "\n".join(f"V{pin} {pin} 0 {vddd * ((code >> bit) & 1)}" for bit, pin in enumerate(CODE_BITS))
-    return f"""aurtune model in run mode at code {code}
+    return f"""
 .include $ROOT/benches/fixture.spice
 .temp {temp}
 {card(params, vddd)}
@@ -142,6 +143,12 @@ Xpd iin 0 photodiode average={average_ua}u
 Xlp lp 0 outload
 Xbp bp 0 outload
 Xhp hp 0 outload
+"""
+
+
+def ac_deck(params, vddd, code, **options):
+    return f"""aurtune model in run mode at code {code}
+{run_mode(params, vddd, code, **options)}
 .control
 pre_osdi {OSDI}
 set num_threads=1

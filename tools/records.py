@@ -35,22 +35,9 @@ def write(path, header, rows):
 def tone_deck(params, vddd, code, fo, peak_ua, temp):
     stop = (PERIODS_SETTLE + PERIODS_KEPT) / fo
     start = PERIODS_SETTLE / fo
-    levels = "\n".join(f"V{pin} {pin} 0 {vddd * ((code >> bit) & 1)}" for bit, pin in enumerate(benchrun.CODE_BITS))
     return f"""aurtune model, bandpass tone of {peak_ua} uA peak at {fo / 1e6:.4f} MHz
-.include $ROOT/benches/fixture.spice
-.temp {temp}
-{modelrun.card(params, vddd)}
-{modelrun.instance("bw0 bw1")}
-{levels}
-Vbw0 bw0 0 {vddd}
-Vbw1 bw1 0 0
-Vhalf half 0 {vddd}
-Vdone done 0 {vddd}
-Xpd iin 0 photodiode average=0
+{modelrun.run_mode(params, vddd, code, temp=temp)}
 Itone iin 0 sin(0 {peak_ua}u {fo})
-Xlp lp 0 outload
-Xbp bp 0 outload
-Xhp hp 0 outload
 .options method=gear
 .control
 pre_osdi {modelrun.OSDI}
