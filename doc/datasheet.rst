@@ -99,7 +99,7 @@ move the lock point. A reset during calibration restarts it from the MSB trial.
 Results
 -------
 
-Figures marked CI come from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 3fa99e0 on 2026-12-25. The cccii cell is
+Figures marked CI come from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 28d985c on 2026-12-25. The cccii cell is
 drawn and its extracted netlist stands in all six positions, every other block is simulated from its
 schematic with estimated wire loads, and the logic acts through d_cosim. A limit is the
 specification's unless marked as the project's own.

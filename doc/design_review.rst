@@ -457,7 +457,7 @@ Wall time of one run in the ``.ci/run`` of 2026-12-25 on a clean clone of commit
 machine shared by the crossings run, so the times are up to twice those of an idle machine. The
 ``model``, ``logic`` and ``flow`` rows come from the ``.ci/run`` on a clean clone of commit 1838a86,
 which took 24 minutes on 8 cores with nothing else running, the three planted faults included
-(62 s for the faults). The run of commit 3fa99e0 took 27 minutes and printed the same figures. The ``whole`` bench is the longest single run and ``mismatch`` the largest
+(62 s for the faults). The runs of commits 3fa99e0 and 28d985c took 27 and 31 minutes and printed the same figures. The ``whole`` bench is the longest single run and ``mismatch`` the largest
 in total.
 
 .. list-table::

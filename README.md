@@ -37,7 +37,7 @@ in the five filter positions and the input cell. Every other block is simulated 
 with estimated wire loads. So the figures below come from extracted cccii cells and schematic
 blocks around them. The `whole` bench runs the whole circuit on transistors with the logic acting
 through d_cosim. The figures were printed by `signoff run` inside `.ci/run` on a clean clone of
-commit 3fa99e0 on 2026-12-25. A limit is the specification's unless the row is marked as the project's own. The
+commit 28d985c on 2026-12-25. A limit is the specification's unless the row is marked as the project's own. The
 datasheet (`doc/datasheet.rst`) gives these results for a designer who integrates aurtune, with the
 pins, the calibration procedure, the uncalibrated spread, the power of each supply, the area and
 the long records on the model.
@@ -115,7 +115,7 @@ model of the logic, the Verilog-A model and the cccii layout, and then:
 
 `.ci/run` runs `make test`, `make rules` (our own measure of two kit rules on the cccii GDS) and
 then `signoff run` on every configuration in `signoff/`: `aurtune.toml` for the whole design and
-`cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. On a clean clone of commit 3fa99e0 it took 27 minutes on 8 cores, the planted faults included.
+`cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. On a clean clone of commit 28d985c it took 31 minutes on 8 cores, the planted faults included.
 Benches that hold no row are skipped by `signoff run`. Run one with `signoff sim signoff/aurtune.toml cccii --corner tt`.
 
 Longer runs are make targets outside CI, whose results are kept in the design review and the
