@@ -1,5 +1,10 @@
-PYTHON ?= python3
 NGSPICE ?= ngspice
+
+# Python packages live in a virtual environment under build/, because the system's own python3 may be
+# externally managed. Benches run by signoff call python3, so the environment goes first on PATH.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup gmid cosim model test whole replay-check signoff crossings flow records plots clean
 all: setup gmid cosim model layout
@@ -7,8 +12,10 @@ all: setup gmid cosim model layout
 setup: build/setup.stamp
 
 build/setup.stamp: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
-	mkdir -p build && touch $@
+	touch $@
 
 gmid: build/gmid/sg13_hv_nmos.csv
 
