@@ -53,8 +53,8 @@ XCvcn vcn vss cap_cmim w=26u l=26u ; 1 pF against collector swing on six gates
 * Each output is a super source follower. The 0.1 pF Miller capacitor sets the loop bandwidth and keeps the
 * output below 1 kOhm at 2 MHz with up to 1 pF of load.
 * The vref follower runs at four times the current of the other two and reaches the cells through a 2 kOhm,
-* 5 pF lowpass. Its noise on vref went through c1 and c3 into Rcal and was most of the detector noise. The
-* resistor also damps the follower, since a bare 5 pF on vref gave a 6.5 kOhm impedance peak near 20 MHz.
+* 5 pF lowpass, because its noise reaches Rcal through c1 and c3. The resistor also damps the follower
+* against the 5 pF, which alone would peak near 20 MHz.
 XMrsource ref_drive source_gate vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 8 uA
 XRsgate pbias source_gate vss rhigh w=0.5u l=200u ; 540 kOhm and 1 pF keep pbias noise off the follower
 XCsgate source_gate vdda cap_cmim w=26u l=26u
@@ -82,10 +82,10 @@ XMlsink vload iref vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.3
 XCload load_drive vload cap_cmim w=8u l=8u
 
 * start-up
-* The DAC reference diode carries about 9 pF of gate, which 10 uA alone took 0.8 us to pull down after
-* the supply, and the cells had no Io until then. The sense stacks are DAC units, and their copy pulls
-* starting low once the DAC carries about a quarter of its current. A capacitor to vdda lifts starting
-* with the supply, because its pull-up waits for pbias.
+* The kick pulls the DAC reference diode's 9 pF of gate down soon after the supply, so the cells get Io
+* at once. The sense stacks are DAC units, and their copy pulls starting low once the DAC carries about a
+* quarter of its current. A capacitor to vdda lifts starting with the supply, because its pull-up waits
+* for pbias.
 XMsensea sense_mid ib_dac vdda vdda sg13_hv_pmos w=0.3u l=10u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 64 DAC stacks, 2 uA at full current
 XMsenseb sense_diode ib_dac sense_mid vdda sg13_hv_pmos w=0.3u l=10u m=64 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMsensediode sense_diode sense_diode vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -98,8 +98,8 @@ XCstarted started vss cap_cmim w=4u l=4u
 
 * pbias stack headroom
 * On a slow ramp the DAC is up long before the pbias and vcp diodes have their headroom (vdda near 2.5 V
-* at ss_cold), and pbias keeps moving until then. One finger of the pbias diode against 2 uA from iref
-* raises stacked once the diode carries 80% of its current.
+* at ss_cold). One finger of the pbias diode against 2 uA from iref raises stacked once the diode
+* carries 80% of its current.
 XMstackp stacked pbias vdda vdda sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; one XMpref finger, 2.5 uA
 XMstackn stacked iref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 uA, wide enough to mirror iref
 XCstacked stacked vss cap_cmim w=2u l=2u
@@ -115,9 +115,8 @@ XMreadyn ready hold vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 XCready ready vss cap_cmim w=4u l=4u
 
 * fast copy of the follower gate string
-* The gate string settles with 0.4 us, and its capacitive split does not match its DC ratio, so after a fast
-* ramp the gate was still 25 mV low at reset release (tt). A string of a tenth of the resistance drives the
-* gate while hold is high and draws nothing afterwards.
+* The gate string settles with 0.4 us and its capacitive split does not match its DC ratio, so a string
+* of a tenth of the resistance drives the gate while hold is high. It draws nothing afterwards.
 XRfasta vdda fast_gate vss rhigh w=0.5u l=18u
 XMfastrep fast_gate fast_gate fast_tap vss sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; ten XMfrep
 XRfastb fast_tap fast_bottom vss rhigh w=0.5u l=29u
@@ -129,10 +128,9 @@ XMfastp follower_gate ready fast_gate vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68
 XMkick ib_dac starting kick_drain vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMkicksink kick_drain iref vss vss sg13_hv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
-* The drive nodes of the three followers float low while their sources start, which turns the push
-* devices fully on, so they are held at vdda until the DAC is up and the outputs follow the gate string.
-* They are let go before hold ends, because the precharge of C1 through a bare source follower crept
-* up for microseconds.
+* The drive nodes of the three followers float low while their sources start, which would turn the push
+* devices fully on, so they are held at vdda until the DAC is up. They are let go before hold ends, so
+* the precharge of C1 runs through the whole follower and not a bare source follower.
 XMrstart ref_drive started vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdstart dump_drive started vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMlstart load_drive started vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -36,13 +36,12 @@ Xsteer highpass_out n1 vdump lp3 lp rcal vload doneb doneh vdda vss steer
 Xfilter n1 nx n2 n3 lp3 bp hp vref io1 io2 io3 io4 ib_c5 vcn vcp vdda vss biquad
 
 * filter precharge
-* While bias holds, n1 and n2 are tied to vref. Otherwise the cells start with n1 near 0 V, and charging
-* C1 through c1 and c4 drove n2 far off, so the filter was still ringing at reset release.
+* While bias holds, n1 and n2 are tied to vref, so the filter starts at its operating point and does
+* not ring at reset release.
 XMprecharge1 n1 hold vref vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; wide for the 35.5 pF of C1
 XMprecharge2 n2 hold vref vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The input pin is held as well. Its cell gets Io only once the pbias stack has headroom, and until then
-* the photodiode pulled iin to -0.7 V, which put 1.53 V on the cell's npn13G2 as its collector came up
-* (ss_cold, 3 us ramp).
+* The input pin is held as well, because its cell gets Io only once the pbias stack has headroom and
+* the photodiode would pull iin below ground, past 1.5 V VCE on the cell's npn13G2.
 XMprechargein iin hold vref vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * calibration tone and detector

@@ -5,13 +5,13 @@
 * With I_DAC = 4*Io1 a stack carries 31.4 nA at gm/ID 5.3 (DC run, beyond the table's l=8u).
 
 * reference diode, 10 uA out of ibias
-XMRa ar ibias vdda vdda sg13_hv_pmos w=0.3u l=10u m=318 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 318 units set Io1 = 1.95 uA at code 60
+XMRa ar ibias vdda vdda sg13_hv_pmos w=0.3u l=10u m=318 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 318 units set Io1 = 1.95 uA at code 60
 XMRb ibias ibias ar vdda sg13_hv_pmos w=0.3u l=10u m=318 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * fixed 64 Iu segment
 XMFa af ibias vdda vdda sg13_hv_pmos w=0.3u l=10u m=128 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMFb sf ibias af vdda sg13_hv_pmos w=0.3u l=10u m=128 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMFon sum vss sf vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ always on, matches the drop of the bit switches
+XMFon sum vss sf vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; always on, matches the drop of the bit switches
 
 * half step, Iu/2
 XMHa ah ibias vdda vdda sg13_hv_pmos w=0.3u l=10u m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -22,7 +22,7 @@ XMHoff dump half sh vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u 
 * code bits, binary weights
 XM0a a0 ibias vdda vdda sg13_hv_pmos w=0.3u l=10u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM0b s0 ibias a0 vdda sg13_hv_pmos w=0.3u l=10u m=2 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM0on sum cb0 s0 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small for low charge injection, drop at most 60 mV (64 Iu, ss_cold)
+XM0on sum cb0 s0 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small for low charge injection, drop at most 60 mV (64 Iu, ss_cold)
 XM0off dump c0 s0 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XM1a a1 ibias vdda vdda sg13_hv_pmos w=0.3u l=10u m=4 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -58,9 +58,9 @@ XM6off dump c6 s6 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd
 * I_DAC into a stacked diode
 * Mirror and cascode keep one density each, so every output mirror sees the diode's own VDS.
 * NMOS units are stacks of two w=2u l=8u devices at Io1/2 each.
-XMN0a tn0 ng vss vss sg13_hv_nmos w=2u l=8u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stack gm/ID 4.7 at 1 uA (DC run), one l=8u device is 6.4 in the hv table
+XMN0a tn0 ng vss vss sg13_hv_nmos w=2u l=8u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack gm/ID 4.7 at 1 uA (DC run), one l=8u device is 6.4 in the hv table
 XMN0b ng ng tn0 vss sg13_hv_nmos w=2u l=8u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC0 sum sum ng vss sg13_hv_nmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide cascode keeps the sum node low for PMOS headroom
+XMC0 sum sum ng vss sg13_hv_nmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide cascode keeps the sum node low for PMOS headroom
 
 * dump diode, sized like the sum side
 XMNDa tnd nd vss vss sg13_hv_nmos w=2u l=8u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -92,7 +92,7 @@ XMC4 io4 sum x4 vss sg13_hv_nmos w=2u l=2u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMN5a tn5 ng vss vss sg13_hv_nmos w=2u l=8u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN5b x5 ng tn5 vss sg13_hv_nmos w=2u l=8u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMC5 y5 sum x5 vss sg13_hv_nmos w=2u l=2u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS5on y5 bwb0 io4 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ PMOS, since an NMOS gate at vdda cannot pass a 2.4 V pin
+XMS5on y5 bwb0 io4 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; PMOS, since an NMOS gate at vdda cannot pass a 2.4 V pin
 XMS5off y5 bw0 vdda vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMN6a tn6 ng vss vss sg13_hv_nmos w=2u l=8u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u

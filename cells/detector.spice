@@ -53,14 +53,13 @@ XCstorea prea sensea cap_cmim w=11.5u l=11.5u ; 200 fF, large against the second
 XCstoreb preb senseb cap_cmim w=11.5u l=11.5u
 XMaza sensea azint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMazb senseb azint latchref vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* PMOS halves on azbar make every az switch a transmission gate. At ss_cold the NMOS alone is barely on
-* at latchref, so the stores did not settle within the az phase and the +-1.5 uA tone moved the lock
-* two codes down.
+* PMOS halves on azbar make every az switch a transmission gate, because at ss_cold the NMOS alone is
+* barely on at latchref and the stores would not settle within the az phase.
 XMazpa sensea azbar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMazpb senseb azbar latchref vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * second stage
-* It keeps the latch kick off the first storage nodes, where it left about 40 uV of offset.
+* It keeps the latch kick off the first storage nodes.
 XMgaina gaina sensea tail2 vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 15 at 5 uA, hv NMOS table at L=0.45u
 XMgainb gainb senseb tail2 vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRgaina vdda gaina vdda rhigh w=1u l=28u ; gain of 3 at 0.2 V drop, 10 uA tail
@@ -117,8 +116,7 @@ XMresdb drb strobeint vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p 
 
 * latch output inverters
 * Each StrongARM output drives one inverter, and both inverters are in the same state when
-* the latch fires. Loading the outputs with the set-reset gates directly made the previous
-* sign load one side more and bias the next decision.
+* the latch fires, so the previous sign never loads one side more than the other.
 XMinvap seta outa vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMinvan seta outa vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMinvbp setb outb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
