@@ -91,3 +91,52 @@ def test_layers_follow_the_kit():
     text = table.read_text()
     for name, (layer, datatype) in kitrules.LAYERS.items():
         assert re.search(rf"<name>{name}\.drawing</name>\s*<source>{layer}/{datatype}(@1)?</source>", text), name
+
+
+# NW.b1, wells named by their text
+
+def write_wells(folder, wells, names):
+    cell = draw(BASE)
+    for x0, y0, x1, y1 in wells:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=31, datatype=0))
+    for text, origin in names:
+        cell.add(gdstk.Label(text, origin, layer=kitrules.WELL_TEXT[0], texttype=kitrules.WELL_TEXT[1]))
+    library = gdstk.Library()
+    library.add(cell)
+    path = folder / "wells.gds"
+    library.write_gds(path)
+    return path
+
+
+@pytest.mark.parametrize("gap, second, count", [
+    (1.75, "well=y", 1),
+    (1.8, "well=y", 0),
+    (1.2, "well=x", 0),
+    (1.2, "well=y@b", 1),
+])
+def test_well_spacing(gap, second, count, tmp_path, capsys):
+    path = write_wells(tmp_path, [(0, 0, 3, 3), (3 + gap, 0, 6 + gap, 3)],
+                       [("well=x", (1, 1)), (second, (4 + gap, 1))])
+    status = kitrules.main([str(path), "--wells"])
+    output = capsys.readouterr()
+    assert counts_of(output.out)["NW.b1"] == count
+    assert status == (1 if count else 0)
+
+
+def test_well_spacing_diagonal(tmp_path, capsys):
+    # corners 1.2 um apart along each axis are 1.70 um apart
+    path = write_wells(tmp_path, [(0, 0, 3, 3), (4.2, 4.2, 7, 7)], [("well=x", (1, 1)), ("well=y", (5, 5))])
+    assert kitrules.main([str(path), "--wells"]) == 1
+    assert counts_of(capsys.readouterr().out)["NW.b1"] == 1
+
+
+def test_well_without_name(tmp_path, capsys):
+    path = write_wells(tmp_path, [(0, 0, 3, 3), (5, 0, 8, 3)], [("well=x", (1, 1))])
+    assert kitrules.main([str(path), "--wells"]) == 2
+    assert "not one" in capsys.readouterr().err
+
+
+def test_wells_not_judged_without_the_option(tmp_path, capsys):
+    path = write_wells(tmp_path, [(0, 0, 3, 3), (4, 0, 7, 3)], [])
+    assert kitrules.main([str(path)]) == 0
+    assert "NW.b1" not in capsys.readouterr().out

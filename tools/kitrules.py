@@ -27,6 +27,10 @@ REQUIRED = ["Activ", "Metal1"]
 
 TIE_REACH = 20.0
 
+# NW.b1: wells on different nets, named by a "well=NET" text on the kit's TEXT layer inside each
+WELL_TEXT = (63, 0)
+WELL_SPACE = 1.8
+
 # rule: layer, width above, parallel run above, least space
 SPACING = [
     ("M1.e", "Metal1", 0.3, 1.0, 0.22),
@@ -70,6 +74,8 @@ def load(path, cell_name=None):
     missing = [name for name in REQUIRED if not shapes[name]]
     if missing:
         raise InputError(f"{path}: layer {', '.join(missing)} is empty or absent in {top.name}")
+    shapes["well names"] = [(label.text[5:], tuple(label.origin)) for label in top.get_labels(depth=None)
+                            if (label.layer, label.texttype) == WELL_TEXT and label.text.startswith("well=")]
     return top.name, shapes
 
 
@@ -86,6 +92,26 @@ def latchup(shapes):
         rest = gdstk.boolean([area], reach, "not") if reach else [area]
         if sum(p.area() for p in rest) > 1e-6:
             failing.append(area.bounding_box())
+    return failing
+
+
+# NW.b1: wells of different nets
+
+def well_spacing(shapes):
+    """Pairs of wells on different nets closer than NW.b1. Every well must carry exactly one net name."""
+    wells = []
+    for polygon in shapes["NWell"]:
+        names = {name for name, origin in shapes["well names"] if gdstk.inside([origin], polygon)[0]}
+        if len(names) != 1:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            raise InputError(f"well at ({x0:g}, {y0:g})-({x1:g}, {y1:g}) has net names {sorted(names)}, not one")
+        wells.append((names.pop(), polygon))
+    grown = [gdstk.offset([polygon], WELL_SPACE / 2 - EPS, join="round", tolerance=1e-3) for _, polygon in wells]
+    failing = []
+    for i in range(len(wells)):
+        for j in range(i + 1, len(wells)):
+            if wells[i][0] != wells[j][0] and gdstk.boolean(grown[i], grown[j], "and"):
+                failing.append((wells[i][0], wells[j][0], wells[i][1].bounding_box(), wells[j][1].bounding_box()))
     return failing
 
 
@@ -173,9 +199,11 @@ def _unshielded(metal, axis, lines, start, end):
     return max(longest, end - cursor)
 
 
-def check(path, cell_name=None):
+def check(path, cell_name=None, wells=False):
     top, shapes = load(path, cell_name)
     results = {"LU.b": latchup(shapes)}
+    if wells:
+        results["NW.b1"] = well_spacing(shapes)
     notes = []
     for rule, layer, width, run, space in SPACING:
         hits, skipped = spacing(shapes, layer, width, run, space)
@@ -190,16 +218,17 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check; default the only top cell")
     parser.add_argument("-v", "--verbose", action="store_true", help="print every violation")
+    parser.add_argument("--wells", action="store_true", help="also NW.b1, from the net name in every well")
     args = parser.parse_args(argv)
     try:
-        top, results, notes, shapes = check(args.gds, args.cell)
+        top, results, notes, shapes = check(args.gds, args.cell, args.wells)
     except InputError as error:
         print(f"kitrules: error: {error}", file=sys.stderr)
         return 2
 
     print(f"kitrules: {args.gds}, cell {top}")
     for rule, hits in results.items():
-        layer = "Activ" if rule == "LU.b" else next(s[1] for s in SPACING if s[0] == rule)
+        layer = {"LU.b": "Activ", "NW.b1": "NWell"}.get(rule) or next(s[1] for s in SPACING if s[0] == rule)
         state = "" if shapes[layer] else f" (no {layer})"
         print(f"  {rule:7s} {len(hits)}{state}")
         if args.verbose:
