@@ -7,7 +7,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup gmid cosim model test whole replay-check signoff crossings flow records plots clean
-all: setup gmid cosim model layout
+all: setup gmid cosim model layout wells
 
 setup: build/setup.stamp
 
@@ -63,12 +63,28 @@ crossings: all
 	signoff sim signoff/crossings/crossings.toml whole --corner $(CROSSINGS) --out build/crossings/whole
 
 # the drawn CCCII+ cell and the two kit rules our script measures on it
-.PHONY: layout rules
+.PHONY: layout rules wells pair
 layout:
 	$(PYTHON) layout/cccii.py --out build/gds/cccii.gds
 
 rules: layout
 	$(PYTHON) tools/kitrules.py build/gds/cccii.gds
+
+# Magic's netlist of the cell with the NWell-to-substrate junctions, which neither Magic nor the kit's
+# models give. Each well is taken at the lowest voltage its net sees at any corner (vref at ss_cold).
+WELL_BIAS := --bias y=1.19 --bias x=1.19 --bias vdda=3.0
+wells: layout
+	signoff extract -D wells= signoff/cccii.toml cccii --to build/wells/magic --out build/wells/log
+	$(PYTHON) tools/wells.py build/gds/cccii.gds build/wells/magic/cccii.spice $(WELL_BIAS) --out build/wells/cccii.spice
+
+# Two cells abutted side by side, mirrored and stacked, through the kit's DRC deck on one thread. The
+# deck joins every well into one net here and finds no NW.b1, so our own measure of it runs first.
+pair: layout
+	$(PYTHON) layout/pair.py build/gds/cccii.gds --out build/pair/cccii_pair.gds
+	$(PYTHON) tools/kitrules.py build/pair/cccii_pair.gds --cell cccii_pair --wells
+	rm -rf build/pair/drc
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path build/pair/cccii_pair.gds \
+	  --topcell cccii_pair --run_dir build/pair/drc --mp 1 --density_thr 1 --no_density
 
 # long records, outside CI: the model bench's fit at every corner and the records on it, the bandpass
 # at three codes and four BW settings, and a whole calibration at tt

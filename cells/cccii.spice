@@ -24,14 +24,17 @@ XMrepsink pcascode sink vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps
 * Q1 and Q3 are each two units in parallel, so the pair can be drawn in common centroid.
 XQ1a base base y vss npn13G2 Nx=1 selft=0
 XQ1b base base y vss npn13G2 Nx=1 selft=0
-XM2 gate gate y y sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; gm/ID 20 at 2 uA per the hv PMOS table, well on source
+* M2 and M4 are two halves each, drawn M2a M4a M4b M2b with a dummy gate at both ends of each half.
+XM2a gate gate y y sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u ; gm/ID 20 at 2 uA in weak inversion, well on source
+XM2b gate gate y y sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 XMysink gate sink vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches XMsink
 
 * x side of the loop, collector behind a ground-referred cascode
 XQ3a collector base x vss npn13G2 Nx=1 selft=0 ; two units, as for Q1
 XQ3b collector base x vss npn13G2 Nx=1 selft=0
 XMcas pmirror vcn collector vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small junction on the collector node
-XM4 nmirror gate x x sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matches XM2
+XM4a nmirror gate x x sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u ; matches XM2a
+XM4b nmirror gate x x sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 
 * top mirror to z
 XMtop pmirror pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 13 at 2 uA for delay, VSG 1.06 V at 20 uA ss_cold

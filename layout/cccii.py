@@ -25,12 +25,14 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 PIN = {4: (50, 2)}
 TEXT = {4: (50, 25)}
+TEXT_LAYER = (63, 0)
 BOUNDARY = (189, 0)
 
 # routing pitches
 COLUMN = 1.5          # riser pitch inside a device, wide to keep coupling down
-TRACK = 0.6           # channel track pitch
-TRACK_WIDTH = 0.3     # stays under the 0.39 um wide-metal bound
+TRACK = 0.5           # channel track pitch
+TRACK_WIDTH = 0.2     # stays under the 0.39 um wide-metal bound
+CHANNEL_MARGIN = 0.6
 GAP = 1.5             # activ to activ inside a row
 WIRE = 0.105          # half width of straps and risers, equal to the via pads
 
@@ -127,7 +129,8 @@ class Drawing:
 
 
 class Terminal:
-    def __init__(self, net, y, x0, x1, column):
+    def __init__(self, net, y, x0, x1, column, role=None):
+        self.role = role
         self.net = net
         self.y = y
         self.x0 = x0
@@ -167,10 +170,19 @@ def share_columns(nets, terminals, start, pitch=COLUMN):
     return [start + pitch * order.index(nets[t]) for t in terminals]
 
 
-def draw_mos(top, kit, name, size, nets, x, y):
-    """MOS from the kit PCell, gate bar on top, source bar below, drain strap across the middle."""
+def draw_mos(top, kit, name, size, nets, x, y, dummies=False):
+    """MOS from the kit PCell, gate bar on top, source bar below, drain strap across the middle.
+
+    With dummies, one more finger at each end has its gate and outer diffusion on the source.
+    """
     kind = "pmosHV" if "pmos" in size["model"] else "nmosHV"
-    cell = kit.pcell(kind, w=size["w"], l=size["l"], ng=size.get("ng", "1"))
+    count = int(size.get("ng", "1"))
+    width = size["w"]
+    if dummies:
+        finger = float(size["w"].rstrip("u")) / count
+        count += 2
+        width = f"{finger * count:g}u"
+    cell = kit.pcell(kind, w=width, l=size["l"], ng=str(count))
     top.cell.add(gdstk.Reference(cell, (x, y)))
     device = Device(name, x, y)
 
@@ -179,6 +191,14 @@ def draw_mos(top, kit, name, size, nets, x, y):
     strips = [b for b in shapes_of(cell, METAL[1]) if b[3] - b[1] >= height - 1e-6]
     fingers = [b for b in shapes_of(cell, GATPOLY) if b[3] > height]
     device.width, device.height = width, height
+
+    # dummy gates contacted under the source bar
+    if dummies:
+        for spare in (fingers[0], fingers[-1]):
+            top.box(GATPOLY, x + spare[0], y - 0.6, x + spare[2], y + spare[1] + 0.01)
+            centre = x + (spare[0] + spare[2]) / 2
+            top.box(CONT, centre - 0.08, y - 0.52, centre + 0.08, y - 0.36)
+        fingers = fingers[1:-1]
 
     # gate bar above the active
     bar = (height + 0.3, height + 0.66)
@@ -192,6 +212,9 @@ def draw_mos(top, kit, name, size, nets, x, y):
 
     # source strips down to a bar, drain strips to a Metal2 strap
     sources, drains = strips[0::2], strips[1::2]
+    if dummies:
+        drains = strips[2:-2:2]
+        sources = [strip for strip in strips if strip not in drains]
     sy = -0.58
     for strip in sources:
         top.box(METAL[1], x + strip[0], y + sy, x + strip[2], y)
@@ -212,7 +235,7 @@ def draw_mos(top, kit, name, size, nets, x, y):
         x0 = min(vias + [column]) - 0.4
         x1 = max(vias + [column]) + 0.4
         top.box(METAL[2], x0, ystrap - WIRE, x1, ystrap + WIRE)
-        device.terminals.append(Terminal(nets[terminal], ystrap, x0, x1, column))
+        device.terminals.append(Terminal(nets[terminal], ystrap, x0, x1, column, terminal))
     return device
 
 
@@ -237,15 +260,15 @@ def draw_npn(top, kit, name, nets, x, y):
     return device
 
 
-def draw_tap(top, kit, kind, net, x, y, length, columns):
-    """ntap1 or ptap1 strip, 1 um high so that NBL.a holds, with risers at the given columns."""
-    cell = kit.pcell(kind, w=f"{length:g}u", l="1u")
+def draw_tap(top, kit, kind, net, x, y, length, columns, height=1.0):
+    """ntap1 or ptap1 strip with risers at the given columns. The ntap1's nBuLay needs 0.52 um of height (NBL.a)."""
+    cell = kit.pcell(kind, w=f"{length:g}u", l=f"{height:g}u")
     top.cell.add(gdstk.Reference(cell, (x, y)))
     device = Device(kind, x, y)
-    device.width, device.height = length, 1.0
+    device.width, device.height = length, height
     for column in columns:
-        top.via(1, column, y + 0.5, lower="h", upper="h")
-        device.terminals.append(Terminal(net, y + 0.5, column - 0.375, column + 0.375, column))
+        top.via(1, column, y + height / 2, lower="h", upper="h")
+        device.terminals.append(Terminal(net, y + height / 2, column - 0.375, column + 0.375, column))
     return device
 
 
@@ -270,11 +293,11 @@ def riser(top, terminal, track_y, upper):
 PORTS = ["y", "x", "z", "io", "vcn", "vcp", "vdda", "vss"]
 PROBED = ["base", "collector"]
 
-# upper row: the loop pair in wells of their own (A B A), then the vdda well
+# upper row: the loop pair interleaved M2a, M4a M4b, M2b in wells of their own, then the vdda well
 LOOP_PAIR = [
-    ("M2", {"g": "gate", "d": "gate", "s": "y"}),
-    ("M4", {"g": "gate", "d": "nmirror", "s": "x"}),
-    ("M2", {"g": "gate", "d": "gate", "s": "y"}),
+    [("M2a", {"g": "gate", "d": "gate", "s": "y"})],
+    [("M4a", {"g": "gate", "d": "nmirror", "s": "x"}), ("M4b", {"g": "gate", "d": "nmirror", "s": "x"})],
+    [("M2b", {"g": "gate", "d": "gate", "s": "y"})],
 ]
 UPPER = [
     ("Mtop", {"g": "pmirror", "d": "pmirror", "s": "vdda"}),
@@ -287,139 +310,241 @@ UPPER = [
     ("Mstack", {"g": "io", "d": "ncascode", "s": "vdda"}),
 ]
 
-# lower row: the y sink under the loop pair, the npn pair, then the mirrors to z
+# lower row: the bottom mirror under the loop pair, the npn pair under the top mirror, then the sinks
 LOWER_LEFT = [
-    ("Mysink", {"g": "sink", "d": "gate", "s": "vss"}),
-    ("Msink", {"g": "sink", "d": "sink", "s": "vss"}),
+    ("Mbot", {"g": "nmirror", "d": "nmirror", "s": "vss"}),
+    ("Mbotout", {"g": "nmirror", "d": "nout", "s": "vss"}),
+    ("Mbotcas", {"g": "ncascode", "d": "z", "s": "nout"}),
 ]
-# The npn pair is in common centroid, Q1 outside and Q3 inside (A B B A). Mcas sits between the Q3
-# units, under the top mirror, because pmirror is the slowest node of the loop and its track must stay short.
+# The npn pair is in common centroid, Q1 outside and Q3 inside (A B B A), with Mcas on the axis between
+# the Q3 units and right under Mtop, because pmirror is the slowest node of the loop. A dummy unit at
+# each end gives every unit another npn13G2 at one pitch on its outer side.
 NPN_PAIR = [
+    ("Qdummy1", {"c": "vss", "b": "vss", "e": "vss"}),
     ("Q1a", {"c": "base", "b": "base", "e": "y"}),
     ("Q3a", {"c": "collector", "b": "base", "e": "x"}),
     ("Mcas", {"g": "vcn", "d": "pmirror", "s": "collector"}),
     ("Q3b", {"c": "collector", "b": "base", "e": "x"}),
     ("Q1b", {"c": "base", "b": "base", "e": "y"}),
+    ("Qdummy2", {"c": "vss", "b": "vss", "e": "vss"}),
 ]
 LOWER_RIGHT = [
-    ("Mbot", {"g": "nmirror", "d": "nmirror", "s": "vss"}),
-    ("Mbotout", {"g": "nmirror", "d": "nout", "s": "vss"}),
-    ("Mbotcas", {"g": "ncascode", "d": "z", "s": "nout"}),
     ("Mncb", {"g": "ncascode", "d": "ncascode", "s": "sink"}),
     ("Mrepsink", {"g": "sink", "d": "pcascode", "s": "vss"}),
+    ("Mysink", {"g": "sink", "d": "gate", "s": "vss"}),
+    ("Msink", {"g": "sink", "d": "sink", "s": "vss"}),
 ]
 
+# drain of the first to source of the second, wired beside them instead of through the channel
+JOGS = [("Mtopout", "Mtopcas"), ("Mbotout", "Mbotcas")]
+# gates on one strap, so only the first has a riser
+SHARED_GATES = [("Mtop", "Mtopout")]
 
-def half(size):
-    """Size of one half of a device split into two wells."""
-    fingers = int(size.get("ng", "1"))
-    width = float(size["w"].rstrip("u")) / 2
-    return {**size, "w": f"{width:g}u", "ng": str(fingers // 2)}
+NPN_PITCH = 7.5
+CASCODE_GAP = 6.3     # npn centre to the axis on either side of Mcas
+JOG_GAP = 1.5         # extra room between the devices of a jog
+
+# wells
+EDGE = 0.9            # well to cell boundary, half the 1.8 um of NW.b1 to a neighbour's well
+WELL_SPACE = 1.8      # NW.b1, wells on different nets
+ENCLOSURE = 0.62      # NW.c1 and NW.e1 under thick oxide
+STRIPE_GAP = 0.6      # between the two M4 halves in one well
+TAP_DROP = 0.75       # loop-well ntap top below the active, clear of pSD
+TAP_HEIGHT = 0.6
+
+
+def label(top, text, x, y):
+    top.cell.add(gdstk.Label(text, (x, y), layer=TEXT_LAYER[0], texttype=TEXT_LAYER[1]))
+
+
+def draw_loop_well(top, kit, sizes, group, x, y):
+    """One loop-pair well: its stripes side by side, an ntap under them tied to the source bars."""
+    stripes = []
+    for name, nets in group:
+        device = draw_mos(top, kit, name, sizes[name], nets, x, y, dummies=True)
+        stripes.append(device)
+        x += device.width + STRIPE_GAP
+    first = stripes[0]
+    left, right = first.x, stripes[-1].x + stripes[-1].width
+    height = first.height
+
+    # later stripes join the first one's straps and risers
+    for other in stripes[1:]:
+        for mine, theirs in zip(first.terminals, other.terminals):
+            top.box(METAL[2], mine.x0, mine.y - WIRE, theirs.x1, mine.y + WIRE)
+        other.terminals = []
+
+    net = group[0][1]["s"]
+    top.box(PSD, left - 0.18, y - 0.4, right + 0.18, y + height + 0.9)
+    tap_y = y - TAP_DROP - TAP_HEIGHT
+    tie = draw_tap(top, kit, "ntap1", net, left, tap_y, right - left, [], height=TAP_HEIGHT)
+    for stripe in stripes:
+        top.box(METAL[1], stripe.x + 0.07, tap_y + TAP_HEIGHT - 0.2, stripe.x + stripe.width - 0.07, y - 0.57)
+    well = (left - ENCLOSURE, tap_y - ENCLOSURE, right + ENCLOSURE, y + height + ENCLOSURE)
+    top.box(NWELL, *well)
+    label(top, "well=" + net, (well[0] + well[2]) / 2, (well[1] + well[3]) / 2)
+    return stripes + [tie], well
+
+
+def draw_jog(top, first, second):
+    """Drain strap of the first device to the source strap of the second, through Metal3 between them."""
+    drain = next(t for t in first.terminals if t.role == "d")
+    source = next(t for t in second.terminals if t.role == "s")
+    x = max(t.x1 for t in first.terminals) + 0.7
+    top.box(METAL[2], drain.x1 - 0.1, drain.y - WIRE, x, drain.y + WIRE)
+    top.via(2, x, drain.y, lower="h", upper="v")
+    top.box(METAL[3], x - WIRE, min(drain.y, source.y), x + WIRE, max(drain.y, source.y))
+    top.via(2, x, source.y, lower="h", upper="v")
+    top.box(METAL[2], x, source.y - WIRE, source.x0 + 0.1, source.y + WIRE)
+    first.terminals.remove(drain)
+    second.terminals.remove(source)
+
+
+def share_gate(top, first, second):
+    gate = next(t for t in first.terminals if t.role == "g")
+    other = next(t for t in second.terminals if t.role == "g")
+    top.box(METAL[2], gate.x0, gate.y - WIRE, other.x1, gate.y + WIRE)
+    second.terminals.remove(other)
+
+
+def place_row(top, kit, sizes, entries, x, y, gaps):
+    devices = []
+    for name, nets in entries:
+        device = draw_mos(top, kit, name, sizes[name], nets, x, y)
+        devices.append(device)
+        x = device.next_x() + (JOG_GAP if name in gaps else 0.0)
+    return devices, x - GAP
+
+
+def mcas_offset(kit, size):
+    """Mcas's left edge from its gate centre."""
+    cell = kit.pcell("nmosHV", w=size["w"], l=size["l"], ng=size.get("ng", "1"))
+    active = max(shapes_of(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return (active[0] + active[2]) / 2
+
+
+def place(top, kit, sizes, upper_y):
+    """Every device, well, tap and implant, with the upper row at upper_y. Returns what routing needs."""
+    jog_firsts = [a for a, _ in JOGS]
+    devices = []
+
+    # lower row, bottom of active at y = 0, the npn axis under Mtop's riser where there is room
+    lower, left_end = place_row(top, kit, sizes, LOWER_LEFT, 3.0, 0.0, jog_firsts)
+    units = [name for name, _ in NPN_PAIR if name.startswith("Q")]
+    inner = units.index("Q3a")
+    axis_min = left_end + 5.0 + NPN_PITCH * inner + CASCODE_GAP
+
+    # upper row: loop pair at the left edge
+    x = EDGE + ENCLOSURE
+    wells = []
+    for group in LOOP_PAIR:
+        placed, well = draw_loop_well(top, kit, sizes, group, x, upper_y)
+        devices.extend(placed)
+        wells.append(well)
+        x = well[2] + WELL_SPACE + ENCLOSURE
+    well_start_min = wells[-1][2] + WELL_SPACE + 2.4
+
+    # Mtop's pmirror riser, at its left edge, and Mcas's, one pitch in, share one column
+    offset = mcas_offset(kit, sizes["Mcas"])
+    axis = round(max(axis_min, well_start_min + offset - COLUMN), 2)
+    well_start = axis - offset + COLUMN
+
+    # npn pair and Mcas
+    centre = []
+    for name, nets in NPN_PAIR:
+        if name.startswith("Q"):
+            index = units.index(name)
+            side = -1 if index <= inner else 1
+            steps = inner - index if side < 0 else index - inner - 1
+            lower.append(draw_npn(top, kit, name, nets, axis + side * (CASCODE_GAP + NPN_PITCH * steps), 2.5))
+        else:
+            device = draw_mos(top, kit, name, sizes[name], nets, axis - offset, 0.0)
+            lower.append(device)
+            centre.append((device.x - 0.8, device.x + device.width + 0.8))
+    right_start = axis + CASCODE_GAP + NPN_PITCH * (len(units) - inner - 2) + 5.0
+    placed, right_end = place_row(top, kit, sizes, LOWER_RIGHT, right_start, 0.0, jog_firsts)
+    lower.extend(placed)
+    width = right_end + 3.0
+
+    # thick oxide over each NMOS group, kept off the npn pair
+    lower_top = max(d.height for d in lower if d.name.startswith("M")) + 0.9
+    top.box(THICKOX, 2.2, -1.2, left_end + 0.8, lower_top)
+    top.box(THICKOX, right_start - 0.8, -1.2, right_end + 0.8, lower_top)
+    for x0, x1 in centre:
+        top.box(THICKOX, x0, -1.2, x1, lower_top)
+    devices.extend(lower)
+
+    # vdda well, its ntap along the top
+    upper_top = 0.9 + max(float(sizes[n]["w"].rstrip("u")) / int(sizes[n].get("ng", "1")) for n, _ in UPPER)
+    ntap_y = upper_y + upper_top + 0.5
+    placed, well_end = place_row(top, kit, sizes, UPPER, well_start, upper_y, jog_firsts)
+    devices.extend(placed)
+    top.box(PSD, well_start - 0.3, upper_y - 0.8, well_end + 0.3, upper_y + upper_top)
+    devices.append(draw_tap(top, kit, "ntap1", "vdda", well_start - 1.6, ntap_y,
+                            well_end - well_start + 3.2, [well_start - 1.1, well_end + 1.1]))
+    well = (well_start - 2.4, upper_y - 1.6, well_end + 2.4, ntap_y + 1.0 + ENCLOSURE)
+    top.box(NWELL, *well)
+    label(top, "well=vdda", (well[0] + well[2]) / 2, (well[1] + well[3]) / 2)
+    wells.append(well)
+
+    # local wiring
+    named = {d.name: d for d in devices}
+    for first, second in JOGS:
+        draw_jog(top, named[first], named[second])
+    for first, second in SHARED_GATES:
+        share_gate(top, named[first], named[second])
+
+    width = round(max(width, well[2] + EDGE), 2)
+    height_top = max(w[3] for w in wells) + EDGE
+    top.box(THICKOX, 0.0, min(w[1] for w in wells), width, max(w[3] for w in wells))
+
+    # substrate tie under the lower row
+    tie_y = -3.2
+    devices.insert(0, draw_tap(top, kit, "ptap1", "vss", 0.5, tie_y, width - 1.0, [1.0, width - 1.0]))
+
+    # device names for the picture
+    for device in devices:
+        if device.name[0] in "MQ":
+            npn = device.name.startswith("Q")
+            label(top, device.name, device.x if npn else device.x + device.width / 2,
+                  device.y + (0.0 if npn else device.height / 2))
+    lower_height = max(lower_top, 2.5 + 3.78)
+    return devices, width, height_top, tie_y - 0.5, lower_height
+
+
+def assign_tracks(devices, upper_y):
+    """Nets on channel tracks, ordered by the row their terminals sit in so that the risers stay short."""
+    side, reach = {}, {}
+    for device in devices:
+        for terminal in device.terminals:
+            side.setdefault(terminal.net, []).append(1.0 if device.y >= upper_y - 1e-6 else 0.0)
+            span = reach.setdefault(terminal.net, [terminal.column, terminal.column])
+            span[0] = min(span[0], terminal.column)
+            span[1] = max(span[1], terminal.column)
+    nets = sorted(set(side) | set(PORTS))
+    order = sorted(nets, key=lambda net: (sum(side[net]) / len(side[net]) if net in side else 0.5, net))
+    return order, reach
 
 
 def build(schematic, out, workdir):
     sizes = read_sizes(schematic)
     library = gdstk.Library("aurtune", unit=1e-6, precision=1e-9)
-    top = Drawing(library.new_cell("cccii"))
     kit = Kit(library, workdir)
-    devices = []
 
-    # lower row, bottom of active at y = 0
-    x = 3.0
-    lower = []
-    for name, nets in LOWER_LEFT:
-        device = draw_mos(top, kit, name, sizes[name], nets, x, 0.0)
-        lower.append(device)
-        x = device.next_x()
-    left_end = x - GAP
-    x = left_end + 5.0
-    centre = []
-    for name, nets in NPN_PAIR:
-        if name.startswith("Q"):
-            lower.append(draw_npn(top, kit, name, nets, x, 2.5))
-            x += 7.5
-        else:
-            device = draw_mos(top, kit, name, sizes[name], nets, x - 2.5, 0.0)
-            lower.append(device)
-            centre.append((x - 2.5 - 0.8, device.next_x() - GAP + 0.8))
-            x = device.next_x() - GAP + 5.0
-    x += 5.0 - 7.5
-    right_start = x
-    for name, nets in LOWER_RIGHT:
-        device = draw_mos(top, kit, name, sizes[name], nets, x, 0.0)
-        lower.append(device)
-        x = device.next_x()
-    width = x - GAP + 3.0
+    # a trial placement gives the nets that need a track, and their count sets the channel
+    trial, _, _, _, lower_height = place(Drawing(gdstk.Cell("trial")), kit, sizes, 100.0)
+    channel_y = lower_height + CHANNEL_MARGIN
+    upper_y = channel_y + TRACK * len(assign_tracks(trial, 100.0)[0]) + CHANNEL_MARGIN + TAP_DROP + TAP_HEIGHT + ENCLOSURE - 1.6
 
-    # thick oxide over each NMOS group, kept off the npn pair
-    lower_top = max(d.height for d in lower if d.name.startswith("M")) + 0.9
-    top.box(THICKOX, 2.2, -1.2, left_end + 0.8, lower_top)
-    top.box(THICKOX, right_start - 0.8, -1.2, x - GAP + 0.8, lower_top)
-    for x0, x1 in centre:
-        top.box(THICKOX, x0, -1.2, x1, lower_top)
-
-    # substrate tie under the lower row
-    tie_y = -3.2
-    devices.append(draw_tap(top, kit, "ptap1", "vss", 0.5, tie_y, width - 1.0, [1.0, width - 1.0]))
-    devices.extend(lower)
-    lower_height = max(lower_top, 2.5 + 3.78)
-
-    # channel of Metal4 tracks above the lower row
-    nets = sorted({t for _, n in UPPER + LOOP_PAIR + LOWER_LEFT + NPN_PAIR + LOWER_RIGHT for t in n.values()}
-                  | set(PORTS))
-    channel_y = lower_height + 1.5
-    upper_y = channel_y + TRACK * len(nets) + 1.5
-
-    # upper row, heights first so that the well ties line up
-    split = [(name, half(sizes[name]) if name == "M2" else sizes[name], nets_of) for name, nets_of in LOOP_PAIR]
-    upper_top = 0.9 + max(float(size["w"].rstrip("u")) / int(size.get("ng", "1"))
-                          for _, size, _ in split + [(n, sizes[n], m) for n, m in UPPER])
-    ntap_y = upper_y + upper_top + 0.5
-
-    # loop pair, one well for each half of M2 and one for M4
-    x = 3.0
-    for name, size, nets_of in split:
-        device = draw_mos(top, kit, name, size, nets_of, x, upper_y)
-        left, right = x, max(x + device.width, device.next_x() - GAP)
-        top.box(PSD, left - 0.3, upper_y - 0.8, right + 0.3, upper_y + upper_top)
-        tie = draw_tap(top, kit, "ntap1", nets_of["s"], left - 1.6, ntap_y, right - left + 3.2,
-                       [left - 1.1, right + 1.1])
-        top.box(NWELL, left - 2.4, upper_y - 1.6, right + 2.4, ntap_y + 1.8)
-        devices.extend([device, tie])
-        x = right + 2.4 + 2.0 + 2.4
-
-    # vdda well
-    well_start = x
-    for name, nets_of in UPPER:
-        device = draw_mos(top, kit, name, sizes[name], nets_of, x, upper_y)
-        devices.append(device)
-        x = device.next_x()
-    well_end = x - GAP
-    top.box(PSD, well_start - 0.3, upper_y - 0.8, well_end + 0.3, upper_y + upper_top)
-    devices.append(draw_tap(top, kit, "ntap1", "vdda", well_start - 1.6, ntap_y,
-                            well_end - well_start + 3.2, [well_start - 1.1, well_end + 1.1]))
-    top.box(NWELL, well_start - 2.4, upper_y - 1.6, well_end + 2.4, ntap_y + 1.8)
-    width = max(width, well_end + 2.4 + 0.6)
-    height_top = ntap_y + 1.8 + 0.5
-    top.box(THICKOX, 0.4, upper_y - 1.6, width - 0.4, ntap_y + 1.8)
-
-    # tracks ordered by where their terminals sit, so that the risers stay short
-    side = {net: [] for net in nets}
-    for device in devices:
-        for terminal in device.terminals:
-            side[terminal.net].append(1.0 if device.y >= upper_y - 1e-6 else 0.0)
-    order = sorted(nets, key=lambda net: (sum(side[net]) / len(side[net]) if side[net] else 0.5, net))
+    top = Drawing(library.new_cell("cccii"))
+    devices, width, height_top, bottom, _ = place(top, kit, sizes, upper_y)
+    order, reach = assign_tracks(devices, upper_y)
     track = {net: channel_y + TRACK * k for k, net in enumerate(order)}
 
     # risers and tracks
-    reach = {}
     for device in devices:
-        upper_device = device.y >= upper_y - 1e-6
         for terminal in device.terminals:
-            riser(top, terminal, track[terminal.net], upper_device)
-            span = reach.setdefault(terminal.net, [terminal.column, terminal.column])
-            span[0] = min(span[0], terminal.column)
-            span[1] = max(span[1], terminal.column)
+            riser(top, terminal, track[terminal.net], device.y >= upper_y - 1e-6)
     for net, y in track.items():
         x0, x1 = reach.get(net, [width / 2 - 1.0, width / 2 + 1.0])
         x0, x1 = x0 - 0.4, max(x1 + 0.4, x0 + 1.2)
@@ -430,11 +555,11 @@ def build(schematic, out, workdir):
         elif net in PROBED:
             top.cell.add(gdstk.Label(net, (x0 + 0.2, y), layer=TEXT[4][0], texttype=TEXT[4][1]))
 
-    top.box(BOUNDARY, 0.0, tie_y - 0.5, width, height_top)
+    top.box(BOUNDARY, 0.0, bottom, width, height_top)
     os.makedirs(os.path.dirname(out), exist_ok=True)
     library.write_gds(out)
-    area = width * (height_top - tie_y + 0.5)
-    print(f"cccii: {width:.2f} x {height_top - tie_y + 0.5:.2f} um, {area:.0f} um2 -> {out}")
+    area = width * (height_top - bottom)
+    print(f"cccii: {width:.2f} x {height_top - bottom:.2f} um, {area:.0f} um2 -> {out}")
 
 
 def main():

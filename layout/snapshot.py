@@ -1,5 +1,7 @@
 # Render a GDS to a PNG for the docs.
 # klayout -zz -r layout/snapshot.py -rd gds=build/gds/cccii.gds -rd png=doc/cccii_layout.png
+import re
+
 import pya
 
 # layer, datatype, colour, stipple (0 solid, 1 hollow, 5 dotted)
@@ -15,11 +17,23 @@ LAYERS = [
     (67, 0, 0xe07000, 5, "Metal5"),
     (50, 2, 0x000000, 1, "Metal4 pins"),
     (189, 0, 0x000000, 1, "prBoundary"),
+    (1000, 0, 0x000000, 1, "device names"),
 ]
 
 view = pya.LayoutView()
 view.load_layout(gds, False)
 view.clear_layers()
+
+# device names from the kit's TEXT layer, on a layer of their own so the PCells' texts stay hidden
+layout = view.active_cellview().layout()
+names = layout.layer(1000, 0)
+source = layout.find_layer(63, 0)
+for cell in layout.each_cell():
+    if source is None:
+        break
+    for shape in cell.shapes(source).each():
+        if shape.is_text() and re.fullmatch(r"[MQ][A-Za-z0-9]+", shape.text_string):
+            cell.shapes(names).insert(shape.text)
 for layer, datatype, colour, stipple, name in LAYERS:
     node = pya.LayerPropertiesNode()
     node.source = f"{layer}/{datatype}@1"
