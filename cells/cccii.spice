@@ -32,18 +32,18 @@ XMysink gate sink vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36
 * x side of the loop, collector behind a ground-referred cascode
 XQ3a collector base x vss npn13G2 Nx=1 selft=0 ; two units, as for Q1
 XQ3b collector base x vss npn13G2 Nx=1 selft=0
-XMcas pmirror vcn collector vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small junction on the collector node
+XMcas pmirror vcn collector vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two fingers, drain between them, for the least junction on pmirror
 XM4a nmirror gate x x sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u ; matches XM2a
 XM4b nmirror gate x x sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 
 * top mirror to z
-XMtop pmirror pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 13 at 2 uA for delay, VSG 1.06 V at 20 uA ss_cold
-XMtopout pout pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMtop
-XMtopcas z pcascode pout vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMtop
+XMtop pmirror pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gm/ID 13 at 2 uA for delay, VSG 1.06 V at 20 uA ss_cold, shared drain
+XMtopout pout pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matches XMtop
+XMtopcas z pcascode pout vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; matches XMtop, shared source on pout
 
 * bottom mirror to z
-XMbot nmirror nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; short for delay, keeps XM4 saturated at 20 uA
-XMbotout nout nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMbot
-XMbotcas z ncascode nout vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMbot
+XMbot nmirror nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; short for delay, keeps XM4 saturated at 20 uA, shared drain
+XMbotout nout nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches XMbot
+XMbotcas z ncascode nout vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u ; matches XMbot, shared source on nout
 
 .ends cccii

@@ -30,9 +30,14 @@ BOUNDARY = (189, 0)
 
 # routing pitches
 COLUMN = 1.5          # riser pitch inside a device, wide to keep coupling down
-TRACK = 0.5           # channel track pitch
+TRACK = 1.0           # channel track pitch, because coupling along the tracks costs more than risers
 TRACK_WIDTH = 0.2     # stays under the 0.39 um wide-metal bound
 CHANNEL_MARGIN = 0.6
+OUTSIDE_MARGIN = 0.5  # tracks above and below the rows, from the wells and the substrate tie
+
+# quiet nets of one row, on tracks outside the channel so that the risers across it stay short
+ABOVE = ["vdda", "io", "replica"]
+BELOW = ["sink", "vcn", "vcp"]
 GAP = 1.5             # activ to activ inside a row
 WIRE = 0.105          # half width of straps and risers, equal to the via pads
 
@@ -212,6 +217,8 @@ def draw_mos(top, kit, name, size, nets, x, y, dummies=False):
 
     # source strips down to a bar, drain strips to a Metal2 strap
     sources, drains = strips[0::2], strips[1::2]
+    if name in SOURCE_INSIDE:
+        sources, drains = drains, sources
     if dummies:
         drains = strips[2:-2:2]
         sources = [strip for strip in strips if strip not in drains]
@@ -300,6 +307,7 @@ LOOP_PAIR = [
     [("M2b", {"g": "gate", "d": "gate", "s": "y"})],
 ]
 UPPER = [
+    ("Mstack", {"g": "io", "d": "ncascode", "s": "vdda"}),
     ("Mtop", {"g": "pmirror", "d": "pmirror", "s": "vdda"}),
     ("Mtopout", {"g": "pmirror", "d": "pout", "s": "vdda"}),
     ("Mtopcas", {"g": "pcascode", "d": "z", "s": "pout"}),
@@ -307,14 +315,15 @@ UPPER = [
     ("Mrep1", {"g": "replica", "d": "replica", "s": "vdda"}),
     ("Mbase", {"g": "io", "d": "base", "s": "vdda"}),
     ("Mio", {"g": "io", "d": "io", "s": "vdda"}),
-    ("Mstack", {"g": "io", "d": "ncascode", "s": "vdda"}),
 ]
 
 # lower row: the bottom mirror under the loop pair, the npn pair under the top mirror, then the sinks
 LOWER_LEFT = [
+    ("Mysink", {"g": "sink", "d": "gate", "s": "vss"}),
     ("Mbot", {"g": "nmirror", "d": "nmirror", "s": "vss"}),
     ("Mbotout", {"g": "nmirror", "d": "nout", "s": "vss"}),
     ("Mbotcas", {"g": "ncascode", "d": "z", "s": "nout"}),
+    ("Mncb", {"g": "ncascode", "d": "ncascode", "s": "sink"}),
 ]
 # The npn pair is in common centroid, Q1 outside and Q3 inside (A B B A), with Mcas on the axis between
 # the Q3 units and right under Mtop, because pmirror is the slowest node of the loop. A dummy unit at
@@ -329,14 +338,14 @@ NPN_PAIR = [
     ("Qdummy2", {"c": "vss", "b": "vss", "e": "vss"}),
 ]
 LOWER_RIGHT = [
-    ("Mncb", {"g": "ncascode", "d": "ncascode", "s": "sink"}),
     ("Mrepsink", {"g": "sink", "d": "pcascode", "s": "vss"}),
-    ("Mysink", {"g": "sink", "d": "gate", "s": "vss"}),
     ("Msink", {"g": "sink", "d": "sink", "s": "vss"}),
 ]
 
 # drain of the first to source of the second, wired beside them instead of through the channel
 JOGS = [("Mtopout", "Mtopcas"), ("Mbotout", "Mbotcas")]
+# cascodes with their source between the fingers, on the node shared with the mirror below them
+SOURCE_INSIDE = ["Mtopcas", "Mbotcas"]
 # gates on one strap, so only the first has a riser
 SHARED_GATES = [("Mtop", "Mtopout")]
 
@@ -446,8 +455,11 @@ def place(top, kit, sizes, upper_y):
 
     # Mtop's pmirror riser, at its left edge, and Mcas's, one pitch in, share one column
     offset = mcas_offset(kit, sizes["Mcas"])
-    axis = round(max(axis_min, well_start_min + offset - COLUMN), 2)
-    well_start = axis - offset + COLUMN
+    ahead = UPPER.index(next(entry for entry in UPPER if entry[0] == "Mtop"))
+    before, _ = place_row(Drawing(gdstk.Cell("trial_row")), kit, sizes, UPPER[:ahead], 0.0, upper_y, [])
+    lead = before[-1].next_x() if before else 0.0
+    axis = round(max(axis_min, well_start_min + lead + offset - COLUMN), 2)
+    well_start = axis - offset + COLUMN - lead
 
     # npn pair and Mcas
     centre = []
@@ -512,8 +524,9 @@ def place(top, kit, sizes, upper_y):
     return devices, width, height_top, tie_y - 0.5, lower_height
 
 
-def assign_tracks(devices, upper_y):
-    """Nets on channel tracks, ordered by the row their terminals sit in so that the risers stay short."""
+def assign_tracks(devices, upper_y, width):
+    """Track of every net: quiet nets of one row above or below the cell, the rest in the channel,
+    ordered by their share of terminals on the upper row so that the risers stay short."""
     side, reach = {}, {}
     for device in devices:
         for terminal in device.terminals:
@@ -522,8 +535,13 @@ def assign_tracks(devices, upper_y):
             span[0] = min(span[0], terminal.column)
             span[1] = max(span[1], terminal.column)
     nets = sorted(set(side) | set(PORTS))
-    order = sorted(nets, key=lambda net: (sum(side[net]) / len(side[net]) if net in side else 0.5, net))
-    return order, reach
+    share = {net: sum(side[net]) / len(side[net]) if net in side else 0.5 for net in nets}
+    for net in nets:
+        reach.setdefault(net, [width / 2 - 1.0, width / 2 + 1.0])
+    above = [net for net in ABOVE if share[net] == 1.0]
+    below = [net for net in BELOW if share[net] in (0.0, 0.5)]
+    channel = sorted((net for net in nets if net not in above + below), key=lambda net: (share[net], net))
+    return channel, above, below, reach
 
 
 def build(schematic, out, workdir):
@@ -531,22 +549,27 @@ def build(schematic, out, workdir):
     library = gdstk.Library("aurtune", unit=1e-6, precision=1e-9)
     kit = Kit(library, workdir)
 
-    # a trial placement gives the nets that need a track, and their count sets the channel
-    trial, _, _, _, lower_height = place(Drawing(gdstk.Cell("trial")), kit, sizes, 100.0)
+    # a trial placement gives the tracks, and their count sets the channel
+    trial, width, _, _, lower_height = place(Drawing(gdstk.Cell("trial")), kit, sizes, 100.0)
+    count = len(assign_tracks(trial, 100.0, width)[0])
     channel_y = lower_height + CHANNEL_MARGIN
-    upper_y = channel_y + TRACK * len(assign_tracks(trial, 100.0)[0]) + CHANNEL_MARGIN + TAP_DROP + TAP_HEIGHT + ENCLOSURE - 1.6
+    upper_y = channel_y + TRACK * count + CHANNEL_MARGIN + TAP_DROP + TAP_HEIGHT + ENCLOSURE - 1.6
 
     top = Drawing(library.new_cell("cccii"))
     devices, width, height_top, bottom, _ = place(top, kit, sizes, upper_y)
-    order, reach = assign_tracks(devices, upper_y)
-    track = {net: channel_y + TRACK * k for k, net in enumerate(order)}
+    channel, above, below, reach = assign_tracks(devices, upper_y, width)
+    track = {net: channel_y + TRACK * k for k, net in enumerate(channel)}
+    track.update({net: height_top - EDGE + OUTSIDE_MARGIN + TRACK * k for k, net in enumerate(above)})
+    track.update({net: bottom + 0.5 - OUTSIDE_MARGIN - TRACK * k for k, net in enumerate(below)})
+    height_top = max(height_top, max(track.values()) + OUTSIDE_MARGIN)
+    bottom = min(bottom, min(track.values()) - OUTSIDE_MARGIN)
 
     # risers and tracks
     for device in devices:
         for terminal in device.terminals:
             riser(top, terminal, track[terminal.net], device.y >= upper_y - 1e-6)
     for net, y in track.items():
-        x0, x1 = reach.get(net, [width / 2 - 1.0, width / 2 + 1.0])
+        x0, x1 = reach[net]
         x0, x1 = x0 - 0.4, max(x1 + 0.4, x0 + 1.2)
         top.box(METAL[4], x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
         if net in PORTS:

@@ -1,5 +1,5 @@
 # Render a GDS to a PNG for the docs.
-# klayout -zz -r layout/snapshot.py -rd gds=build/gds/cccii.gds -rd png=doc/cccii_layout.png
+# klayout -zz -r layout/snapshot.py -rd gds=build/gds/cccii.gds -rd png=doc/cccii_layout.png -rd width=1600
 import re
 
 import pya
@@ -48,7 +48,7 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-color", "#000000")
-view.set_config("default-text-size", "1.5")
+view.set_config("default-text-size", "1.0")
 width = int(globals().get("width", "1000"))
 box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
 height = int(width * box.height() / box.width())
