@@ -77,14 +77,20 @@ wells: layout
 	signoff extract -D wells= signoff/cccii.toml cccii --to build/wells/magic --out build/wells/log
 	$(PYTHON) tools/wells.py build/gds/cccii.gds build/wells/magic/cccii.spice $(WELL_BIAS) --out build/wells/cccii.spice
 
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+
 # Two cells abutted side by side, mirrored and stacked, through the kit's DRC deck on one thread. The
-# deck joins every well into one net here and finds no NW.b1, so our own measure of it runs first.
+# deck finds no NW.b1 between wells of the two cells, so our own measure of it runs beside it.
+PAIR_GDS ?= build/gds/cccii.gds
 pair: layout
-	$(PYTHON) layout/pair.py build/gds/cccii.gds --out build/pair/cccii_pair.gds
-	$(PYTHON) tools/kitrules.py build/pair/cccii_pair.gds --cell cccii_pair --wells
+	$(PYTHON) layout/pair.py $(PAIR_GDS) --out build/pair/cccii_pair.gds
 	rm -rf build/pair/drc
+	status=0; \
+	$(PYTHON) tools/kitrules.py build/pair/cccii_pair.gds --cell cccii_pair --wells || status=1; \
 	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path build/pair/cccii_pair.gds \
-	  --topcell cccii_pair --run_dir build/pair/drc --mp 1 --density_thr 1 --no_density
+	  --topcell cccii_pair --run_dir build/pair/drc --mp 1 --density_thr 1 --no_density || status=1; \
+	exit $$status
 
 # long records, outside CI: the model bench's fit at every corner and the records on it, the bandpass
 # at three codes and four BW settings, and a whole calibration at tt

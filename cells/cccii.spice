@@ -24,7 +24,8 @@ XMrepsink pcascode sink vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps
 * Q1 and Q3 are each two units in parallel, so the pair can be drawn in common centroid.
 XQ1a base base y vss npn13G2 Nx=1 selft=0
 XQ1b base base y vss npn13G2 Nx=1 selft=0
-* M2 and M4 are two halves each, drawn M2a M4a M4b M2b with a dummy gate at both ends of each half.
+* M2 and M4 are split in halves so that the layout can interleave them. Its dummy gates and dummy
+* npn13G2 units have every terminal on one net, and LVS drops them, so they are not listed here.
 XM2a gate gate y y sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u ; gm/ID 20 at 2 uA in weak inversion, well on source
 XM2b gate gate y y sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 XMysink gate sink vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches XMsink
@@ -32,18 +33,18 @@ XMysink gate sink vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36
 * x side of the loop, collector behind a ground-referred cascode
 XQ3a collector base x vss npn13G2 Nx=1 selft=0 ; two units, as for Q1
 XQ3b collector base x vss npn13G2 Nx=1 selft=0
-XMcas pmirror vcn collector vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two fingers, drain between them, for the least junction on pmirror
+XMcas pmirror vcn collector vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; drain between two fingers, least junction on pmirror
 XM4a nmirror gate x x sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u ; matches XM2a
 XM4b nmirror gate x x sg13_hv_pmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.76u pd=10.76u
 
 * top mirror to z
-XMtop pmirror pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gm/ID 13 at 2 uA for delay, VSG 1.06 V at 20 uA ss_cold, shared drain
+XMtop pmirror pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; gm/ID 13 at 2 uA for delay, VSG 1.06 V at 20 uA ss_cold, drain between two fingers
 XMtopout pout pmirror vdda vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matches XMtop
-XMtopcas z pcascode pout vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; matches XMtop, shared source on pout
+XMtopcas z pcascode pout vdda sg13_hv_pmos w=4u l=0.45u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u ; matches XMtop, source between two fingers on pout
 
 * bottom mirror to z
-XMbot nmirror nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; short for delay, keeps XM4 saturated at 20 uA, shared drain
+XMbot nmirror nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; short for delay, keeps XM4 saturated at 20 uA, drain between two fingers
 XMbotout nout nmirror vss vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; matches XMbot
-XMbotcas z ncascode nout vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u ; matches XMbot, shared source on nout
+XMbotcas z ncascode nout vss sg13_hv_nmos w=2u l=0.45u ng=2 as=0.38p ad=0.68p ps=2.76u pd=5.36u ; matches XMbot, source between two fingers on nout
 
 .ends cccii

@@ -323,6 +323,73 @@ Splitting the npn pair for the common centroid raised the loop delay
    ff_hot, against the 2.0 ns of the ``cccii`` row. Q at the default setting moved from 1.98 to 2.00
    at code 64 (``q`` at tt).
 
+Drawn cell layout
+-----------------
+
+These were found on the drawn cell with ``signoff run signoff/cccii.toml`` and ``signoff sim`` runs
+of its cell bench, on 2026-12-24 and 2026-12-25. Loop delays are from the extracted cell.
+
+M2.b on 48 notches
+   The Metal2 straps were 0.20 µm high and the via pads on them 0.21 µm, which left 5 nm steps
+   between neighbouring pads. Straps and risers are now exactly as wide as the pads.
+
+Loop delay 2.23 ns at tt on the first layout
+   With the loop pair at the far end of the upper row, the gate and mirror nets crossed the cell,
+   and each device's risers ran 0.29 µm apart over the whole channel. Moving the loop pair over the
+   y sink and the top mirror next to it gave 2.10 ns. A riser pitch of 1.5 µm gave 1.76 ns, and
+   tracks ordered by row gave 1.64 ns.
+
+Spec row open while bias was undrawn
+   signoff holds a row to drawn layouts of every cell its bench instantiates, and the old bench
+   instantiated bias. The row now runs on ``benches/cccii_cell.sp``, which holds the cell alone.
+
+Loop delay 2.17 ns at ff_hot after the npn split
+   The first A B B A layout kept Mcas to the right of the npn pair, 15 µm from Mtop, and the wiring
+   on pmirror grew from 5.0 to 9.6 fF. Moving Mcas between the Q3 units, under Mtop, gave 1.99 ns.
+
+The well junctions put the loop delay over 2.0 ns
+   Neither the kit's MOS model nor Magic gives the junction of a well to the substrate. With the
+   kit's ``ddnwpsub`` junction added for each well, the previous layout read 2.076, 1.884 and
+   2.246 ns at tt, ss_cold and ff_hot. The sidewall term carries most of the capacitance, and the
+   M4 halves with their dummies need nearly the old perimeter, so the new x well at the enclosure
+   rule is only 1.6 fF smaller. The fixes are the next three notes, and the row now reads 1.825,
+   1.655 and 1.975 ns.
+
+The interleaved layout was first 0.23 ns slower
+   The first cut with dummy gates had npn13G2 dummies on both sides of every unit and the bottom
+   mirror right of the npn pair. The cell grew to 101 µm, Mcas sat 17 µm from Mtop, and z, nmirror
+   and pcascode gained 11 to 13 fF each, for 2.087 ns at tt before the junctions. Keeping one dummy
+   at each end of the pair, placing its axis under Mtop and the bottom mirror under the loop pair
+   gave 2.125 ns at ff_hot with the junctions.
+
+Packing the channel tracks made the loop slower
+   Putting nets with disjoint spans on one track cut the channel from 19 to 12 tracks, but the x
+   track then ran between the long y and ncascode tracks and gained 7 fF, for 2.191 ns at ff_hot
+   against 2.108. Each net keeps a track of its own, and the pitch went from 0.5 to 1.0 µm
+   (2.050 ns), since coupling along the tracks costs more than the longer risers. Moving Mysink,
+   Mncb and Mstack so that the gate and ncascode nets stay short gave 2.027 ns at a 0.8 µm pitch.
+
+Single-finger mirrors left whole drains on pmirror and pout
+   Single-finger mirror devices put a whole 2 or 4 µm drain on pmirror, pout, nmirror and nout.
+   Mtop, Mtopout, Mcas, Mbot and Mbotout now have two fingers around a shared drain, and Mtopcas and
+   Mbotcas a shared source, at the same width and length. That gave 1.990 ns at a 0.8 µm track
+   pitch and 1.975 ns at 1.0 µm.
+
+``make wells`` added the junctions twice
+   With ``extracted`` set in the configuration, ``signoff extract`` writes that file again instead
+   of Magic's netlist, so the script read its own output and ngspice stopped on a duplicate device.
+   ``make wells`` now extracts with ``-D wells=``, which takes the entry away.
+
+The kit's DRC deck did not see the wells of two abutted cells
+   On pairs of the previous layout, whose wells of different cells were 1.0 and 1.2 µm apart, the
+   deck reported only TGO.e and no NW.b1. ``tools/kitrules.py --wells`` measures NW.b1 from the
+   well names, and ``make pair`` runs it beside the deck. The thick oxide, 0.4 µm inside the edge
+   before, now runs to the edge.
+
+signoff would not take the kit's well junction as a device
+   ``ddnwpsub`` in the extracted netlist was refused as not defined, and a plain diode as no kit
+   device. Each well is a capacitor at the lowest bias of its net instead.
+
 Model, logic bench and flow
 ---------------------------
 

@@ -3,61 +3,162 @@ CCCII+ cell layout
 
 The drawn CCCII+ cell is built by ``layout/cccii.py`` from the kit's devices and written to
 ``build/gds/cccii.gds`` (``make layout``). Sizes come from ``cells/cccii.spice``, so a change of
-``w``, ``l`` or ``ng`` there flows into the next build. The cell is 82.5 µm by 33.1 µm (2729 µm²).
+``w``, ``l`` or ``ng`` there flows into the next build. The cell is 93.53 µm by 36.07 µm (3374 µm²).
+``make wells`` then writes the netlist that every simulation of the cell uses: Magic's extraction
+with the junction of each NWell to the substrate added (see "Well junctions" below).
 
 .. image:: cccii_layout.png
    :width: 100%
+
+The picture is drawn by ``layout/snapshot.py`` from the GDS of 2026-12-25 (``klayout -zz -r
+layout/snapshot.py -rd gds=build/gds/cccii.gds -rd png=doc/cccii_layout.png -rd width=1600``). The
+device names are texts on the kit's TEXT layer that the script places at each device.
 
 Placement
 ---------
 
 The cell has two device rows with a routing channel between them.
 
-The upper row holds every PMOS. On the left are the loop pair M2 and M4. Each of them has its well
-on its own source (y and x), so they can't share a well. M2 is split into two halves of two fingers,
-and the three wells sit in the order M2, M4, M2. That gives a common centroid along the row. To the
-right, one vdda well holds the Z top mirror and its cascode next to the loop pair, then the cascode
-replica and the three io copies (Mbase, Mio, Mstack).
+The upper row holds every PMOS. On the left is the loop pair, M2 on y and M4 on x, each split into
+two halves that are interleaved as M2a, M4a M4b, M2b. M2 and M4 have their wells on their own
+sources, so M2a, M2b and the two M4 halves sit in three wells. To the right, one vdda well holds
+Mstack, the Z top mirror (Mtop, Mtopout, Mtopcas), the cascode replica (Mrep2, Mrep1), Mbase and Mio.
 
-The lower row holds the NMOS and the npn pair. The y sink and its reference (Mysink, Msink) sit
-under the loop pair, followed by the npn pair with the collector cascode Mcas, then the bottom Z
-mirror. Each matched MOS pair (Mtop and Mtopout, Mbot and Mbotout, Msink and Mysink) is placed side
-by side, in the same orientation and with the same straps.
+The lower row holds the NMOS and the npn pair. Under the loop pair are Mysink, the bottom Z mirror
+(Mbot, Mbotout, Mbotcas) and Mncb, so that the gate, nmirror and ncascode nets stay short. Then come
+the npn pair with the collector cascode Mcas and, on the right, Mrepsink and Msink.
+
+Loop pair
+~~~~~~~~~
+
+Every half of M2 and M4 is one stripe of the kit's PCell with four gates of 5 µm: a dummy gate,
+the two fingers of the half, and another dummy gate. The dummy gates are contacted under the source
+bar, and the diffusions outside them are on the source as well, so each dummy is off and LVS drops
+it. The four stripes are the same device drawn four times, so every finger of both devices has the
+same surroundings. With 1/LOD taken as 1/(SA + L/2) + 1/(SB + L/2), every finger of M2 and M4 reads
+1.17 µm⁻¹ (before, the M2 halves read 2.49 and M4 1.63 µm⁻¹). M4a and M4b are 0.6 µm apart in their
+well and share their straps and risers.
+
+npn pair
+~~~~~~~~
 
 Q1 and Q3 are each two ``npn13G2`` units in parallel in the schematic (XQ1a and XQ1b, XQ3a and
 XQ3b, all ``Nx=1``), so every unit carries half the current and the translinear loop keeps equal
-current densities. The units are the kit's fixed cells from ``sg13g2_pr.gds``, in one orientation,
-and are placed in the order Q1a, Q3a, Q3b, Q1b. The centres of Q1a and Q1b are at x = 19.62 µm and
-47.22 µm, those of Q3a and Q3b at 27.12 µm and 39.72 µm, so both devices have their centroid at
-x = 33.42 µm on the same row. Mcas sits in the gap between the two Q3 units, right under Mtop. We
-put it there because pmirror turned out to be the most sensitive node of the loop (see below).
-No dummy units are drawn, and the kit's DRC deck passes without them. The outer Q1 units still
-have a different neighbourhood from the inner Q3 units, which a dummy at each end would even out.
+current densities. The units are the kit's fixed cells from ``sg13g2_pr.gds``, in one orientation.
+The row is placed about one axis:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Centre from the axis (µm)
+   * - Qdummy1, Qdummy2
+     - −21.3, +21.3
+   * - Q1a, Q1b
+     - −13.8, +13.8
+   * - Q3a, Q3b
+     - −6.3, +6.3
+   * - Mcas (gate)
+     - 0
+
+Both devices have their centroid on the axis, and Mcas, with its drain between its two fingers,
+sits on it too. The dummy units have every terminal on vss. Each active unit now has another
+npn13G2 at 7.5 µm on its outer side, while the inner Q3 units face Mcas on theirs. A second pair of
+dummies between Q3 and Mcas would even that out as well, but it moves Q3 13.8 µm from the axis and
+lengthens the x and collector nets, which the loop delay cannot afford. The axis is placed under
+Mtop, so that the pmirror risers of Mcas and Mtop share one column. pmirror is the most sensitive
+node of the loop, at about 0.04 ns per fF at ff_hot.
+
+Wells
+-----
+
+Each loop well encloses its stripes and its ntap by 0.62 µm, the kit's NW.c1 and NW.e1 under thick
+oxide. The ntap runs under the stripes, 0.75 µm below the active to stay clear of the pSD, and is
+0.6 µm high, which gives its nBuLay the 1 µm of NBL.a. Metal1 ties it straight to the source bars,
+so the well tie needs no risers of its own. Every well is at least 0.9 µm inside the cell boundary,
+so two abutted cells keep the 1.8 µm of NW.b1 between wells of different nets. The thick-oxide
+layer over the upper row runs to the cell edge, so that it merges with a neighbour's.
+
+.. list-table:: Wells and their junctions (``make wells``, 2026-12-25)
+   :header-rows: 1
+
+   * - Well
+     - Area (µm²)
+     - Perimeter (µm)
+     - Bias (V)
+     - Junction (fF)
+   * - M2a (y)
+     - 36.89
+     - 24.90
+     - 1.19
+     - 14.04
+   * - M4a, M4b (x)
+     - 68.92
+     - 33.34
+     - 1.19
+     - 18.23
+   * - M2b (y)
+     - 36.89
+     - 24.90
+     - 1.19
+     - 14.04
+   * - vdda
+     - 535.64
+     - 130.60
+     - 3.00
+     - 56.08
+
+The previous layout had 132.5 µm² of well on y and 82.5 µm² on x, which the same model gives as
+36.1 fF on y and 19.9 fF on x. The sidewall carries most of the junction, so the saving on x is
+small: M4 in two stripes with dummies needs nearly the perimeter that one four-finger stripe had.
+
+Well junctions
+~~~~~~~~~~~~~~
+
+Neither the kit's MOS model nor Magic's extraction has the junction between a well and the
+substrate. The kit has no model of a plain NWell, and we use its nearest, ``ddnwpsub`` in
+``diodes.lib``, which is the outer junction of an isolation box. We take it with the PWell right at
+the well's edge (``xd = 0``). That gives 70 aF/µm² of bottom, 471 aF/µm of sidewall and 5.6 fF of
+corners for a four-cornered well at 0 V.
+
+``tools/wells.py`` reads the model's terms from the kit's file and each merged NWell region from the
+GDS, with its net from a ``well=NET`` text on the TEXT layer (63/0) that ``layout/cccii.py`` places
+in every well. It takes each junction at the lowest reverse bias its net sees at any corner (vref at
+ss_cold, 1.19 V, for y and x) and at 27 C, and adds one capacitor per well from its net to vss to
+Magic's netlist. ``make wells`` runs ``signoff extract`` for Magic's netlist and then the script, and
+writes ``build/wells/cccii.spice``. Both ``signoff/cccii.toml`` and the ``[[cell]]`` entry of
+``signoff/aurtune.toml`` name that file as ``extracted``, so the cell bench, ``q`` and every other
+bench simulate the junctions. A well without a name, a net missing from the netlist or a model the
+script cannot read stops the build.
+
+The script's figure for 82.516 µm² and 36.44 µm at 1.19 V, 19.847 fF, equals an ngspice AC run of
+the kit's ``ddnwpsub`` with the same area and perimeter at 27 C. The same run gives 5.6% less at
+−40 C and 0.6% more at 85 C. At tt and ff_hot the wells sit 0.2 to 0.45 V higher than at ss_cold,
+which takes up to 7% off, so the netlist leans toward more capacitance. signoff does not accept
+``ddnwpsub`` itself in an extracted netlist (it reports it as not defined), so a fixed capacitor per
+well stands in for the junction.
+
+Ties
+----
+
+A ptap1 strip runs under the whole lower row and connects to vss. Each loop well has its ntap under
+its stripes, and the vdda well has an ntap1 strip along its top edge with a riser at each end.
+``make rules`` measures LU.b on the GDS (see below).
 
 Wiring
 ------
 
 Every device terminal ends in a horizontal Metal2 strap across the device. Each net of a device has
-one riser, which is Metal3 up from the lower row and Metal5 down from the upper row. The risers land
-on a Metal4 track in the channel, one track for each net. The two riser layers can't cross each
-other, so any column can carry a riser from either row. Terminals of one device on the same net
-share a riser (the diode connections, and the base and collector of Q1).
+one riser, which is Metal3 up from the lower row and Metal5 down from the upper row, and the risers
+land on a Metal4 track for each net. Riser columns are 1.5 µm apart. The channel tracks are 0.2 µm
+wide at a 1.0 µm pitch, because the coupling between long neighbouring tracks cost more delay than
+longer risers (see "Drawn cell in the design" in the design notes). Three quiet nets of the upper row (vdda, io, replica) have
+their tracks above the cell, and three of the lower row (sink, vcn, vcp) below it, which keeps them
+out of the channel.
 
-Every npn unit has the same two Metal2 straps, on collector and base, 3.8 µm long. They reach past
-the kit cell's own Metal2 on both sides, so the collector, emitter and base risers of a unit can sit
-1.5 µm apart like those of the MOS. The emitter riser lands on the kit cell's emitter Metal2.
-
-The riser pitch is 1.5 µm and the tracks are ordered by which row their terminals sit in. With the
-first choice of 0.5 µm and alphabetical tracks, the parallel risers added enough coupling to make
-the loop 0.6 ns slower (see below). Every wire is 0.21 µm wide, and the tracks are 0.3 µm wide, so
-no wire is wide enough for the wide-metal spacing rules.
-
-Ties
-----
-
-A ptap1 strip runs under the whole lower row and connects to vss. The farthest N+ area lies about
-6.5 µm from it. Each well has an ntap1 strip along its top edge, tied to vdda, y or x. The tap strips
-are 1 µm high so that the nBuLay that the ntap1 PCell adds meets NBL.a.
+A few nets never reach the channel. pout runs from the drain of Mtopout to the source of Mtopcas,
+and nout from Mbotout to Mbotcas, through a Metal3 jog between the two devices. The two cascodes
+have their source between their fingers, on that node. Mtop and Mtopout share one gate strap.
 
 Ports
 -----
@@ -71,40 +172,63 @@ Every port is a Metal4 track with a pin shape and a label in the top cell. ``bas
    * - Port
      - Connects to
    * - y
-     - emitters of Q1a and Q1b, source and wells of both M2 halves
+     - emitters of Q1a and Q1b, source and well of M2a and M2b
    * - x
-     - emitters of Q3a and Q3b, source and well of M4
+     - emitters of Q3a and Q3b, source and well of M4a and M4b
    * - z
      - drains of Mtopcas and Mbotcas
    * - io
-     - gates of Mio, Mbase and Mstack, drain of Mio
+     - gates of Mio, Mbase and Mstack, drain of Mio (track above the cell)
    * - vcn
-     - gate of Mcas
+     - gate of Mcas (track below the cell)
    * - vcp
-     - nothing (the schematic leaves it unused), a short track of its own
+     - nothing (the schematic leaves it unused), a short track below the cell
    * - vdda
-     - sources of the vdda well and its ntap strip
+     - sources of the vdda well and its ntap strip (track above the cell)
    * - vss
-     - NMOS sources and the ptap strip
+     - NMOS sources, the dummy npn13G2 units and the ptap strip
 
 Checks
 ------
 
-``signoff run signoff/cccii.toml`` runs the kit's KLayout DRC deck and Magic with netgen for LVS.
-In its run of 2026-12-25, and again inside the ``.ci/run`` of that day, DRC finds no error and LVS matches 22 devices and 8 ports (netgen
-merges the parallel npn units). Antenna and density rules are not run on a cell. ``make rules``
-runs ``tools/kitrules.py`` on the GDS and measures two kit rules on their own: LU.b (every N+ area
-outside a well within 20 µm of a contacted substrate tie) and the wide-metal spacing on Metal1 to
-Metal5 and TopMetal2. Both report no violation. The script's own tests are in
-``tests/test_kitrules.py``.
+``signoff run signoff/cccii.toml`` on 2026-12-25 passed DRC (the kit's KLayout deck), LVS (Magic and
+netgen, with the dummies dropped), the pex check of ``build/wells/cccii.spice``, the loop delay row
+at the three corners and the planted fault. Antenna and density rules are not run on a cell.
+
+``make rules`` runs ``tools/kitrules.py`` on the GDS and measures LU.b (every N+ area outside a well
+within 20 µm of a contacted substrate tie) and the wide-metal spacing on Metal1 to Metal5 and
+TopMetal2. Its run of 2026-12-25 reports no violation.
+
+``make pair`` writes ``build/pair/cccii_pair.gds`` with four pairs of abutted cells: side by side,
+mirrored side by side, stacked, and stacked with the upper one mirrored. It measures NW.b1 on the
+pairs with ``tools/kitrules.py --wells``, runs the kit's ``run_drc.py`` on one thread, and fails on
+any error of either. The previous layout was checked with ``make -o layout pair
+PAIR_GDS=FILE``, on a GDS from the previous ``layout/cccii.py`` with only the well names added. The kit's deck found no NW.b1 on the pairs of the previous layout,
+whose wells of different cells were 1.0 and 1.2 µm apart, which is why our own measure runs beside
+it.
+
+.. list-table:: ``make pair`` on 2026-12-25
+   :header-rows: 1
+
+   * - Layout
+     - NW.b1, own measure
+     - Kit DRC deck
+   * - previous (wells 0.6 µm inside, well names added for the run)
+     - 6 violations (1.0 and 1.2 µm)
+     - TGO.e, 2 errors (thick oxide 0.4 µm inside)
+   * - this one
+     - 0
+     - 0
+
+Cell bench
+----------
 
 The spec row of this configuration is the loop delay of the cell bench (X to Z at Io1, plus Y to X
-and X to Z at Io2), at most 2.0 ns. The bench ``benches/cccii_cell.sp`` holds the extracted cell
-alone. Io is sunk by a bench current source, vcn and vcp come from bench sources through 1 kOhm,
-and Y is driven from a vref source through 20 Ohm. The source values are the bias block's outputs
-at each corner, as ``benches/cccii.sp`` prints them (``signoff sim signoff/aurtune.toml cccii``,
-2026-12-25, after the bench's bias block was given the dac's reference diode as its load), written
-into the corners of ``signoff/cccii.toml`` as offsets from vdd (vcn, vcp) and a fraction of vdd (vref).
+and X to Z at Io2), at most 2.0 ns. The bench ``benches/cccii_cell.sp`` holds the cell alone. Io is
+sunk by a bench current source, vcn and vcp come from bench sources through 1 kOhm, and Y is driven
+from a vref source through 20 Ohm. The source values are the bias block's outputs at each corner, as
+``benches/cccii.sp`` prints them, written into the corners of ``signoff/cccii.toml`` as offsets from
+vdd (vcn, vcp) and a fraction of vdd (vref).
 
 .. list-table:: Bias values of the cell bench
    :header-rows: 1
@@ -126,79 +250,56 @@ into the corners of ``signoff/cccii.toml`` as offsets from vdd (vcn, vcp) and a 
      - 1.634
      - 1.637
 
-With the single npn layout, the cell bench gave the same loop delay as the old bench with the bias
-schematic to within 2 ps at every corner (1.642, 1.500 and 1.774 ns).
-
-The table below gives the figures of the current layout. The extracted columns come from
-``signoff run signoff/cccii.toml`` on 2026-12-25 with the corrected vref at tt and ss_cold, and the
-schematic column from ``signoff sim signoff/cccii.toml cccii --schematic`` earlier that day with the
-old vref, which was not rerun. Both have the split npn pair.
+The loop delay below comes from ``signoff sim signoff/cccii.toml cccii --corner CORNER`` on
+2026-12-25 on the schematic (``--schematic``), on Magic's netlist alone (``-D
+wells=build/wells/magic/cccii.spice``) and on the netlist with the well junctions, which is what
+``signoff run`` judges. The other columns are from the last of these.
 
 .. list-table:: Cell bench figures
    :header-rows: 1
 
    * - Corner
      - Loop delay, schematic (ns)
-     - Loop delay, extracted (ns)
+     - Loop delay, Magic only (ns)
+     - Loop delay, with wells (ns)
      - Rx·Io at 2 µA (mV)
      - alpha
      - Z resistance at 2 µA (MOhm)
      - npn VCE max (V)
    * - tt
-     - 1.59
-     - 1.853
+     - 1.509
+     - 1.620
+     - 1.825
      - 17.02
-     - 0.9791
-     - 49.6
+     - 0.9774
+     - 44.7
      - 0.745
    * - ss_cold
-     - 1.47
-     - 1.695
-     - 14.38
-     - 0.9805
-     - 39.8
+     - 1.389
+     - 1.482
+     - 1.655
+     - 14.39
+     - 0.9778
+     - 35.8
      - 0.825
    * - ff_hot
-     - 1.71
-     - 1.993
+     - 1.624
+     - 1.743
+     - 1.975
      - 19.27
-     - 0.9778
-     - 56.9
-     - 0.726
+     - 0.9769
+     - 51.4
+     - 0.727
 
-Note that the row is met at ff_hot by only 7 ps. Splitting the npn pair costs about 0.12 ns in the
-schematic alone (the notes list 1.47, 1.36 and 1.59 ns for the single units), because each device now has two units of
-junction capacitance at the same current. Removing the wiring capacitance of one net at a time from
-the extracted ff_hot netlist showed where the rest goes: pmirror 0.23 ns, nmirror 0.16 ns, x 0.14 ns, pout
-0.12 ns, base 0.10 ns and collector 0.08 ns. nmirror runs from M4 at the left of the upper
-row to Mbot on the right of the lower row, so a shorter nmirror track is the next place to gain.
+The junctions add 0.17 to 0.23 ns, most of it through the x well, and the row is met at ff_hot by
+25 ps. The previous layout with the same junctions read 2.076, 1.884 and 2.246 ns. Against the
+previous layout, alpha is about 0.17% lower and the Z resistance about 10% lower, from the two-finger
+mirrors and cascodes. The Z mirrors' replicas (Mrep1, Mrep2) stay single 1 µm fingers.
+
+With this netlist in all six positions, ``signoff sim signoff/aurtune.toml q --corner tt --out
+build/sim/q_tt`` on 2026-12-25 read Q = 1.945, 1.972 and 1.997 at codes 0, 64 and 127, within the
+row's 1.6 to 2.4 (extracted cccii, every other block on its schematic).
 
 The planted fault ``tests/faults/cccii_swapped_pair.patch`` crosses the emitters of the second half
 of the pair, so Q3b has its emitter on y and Q1b on x. LVS fails on it, with four npn units in the
 layout against two in the schematic after merging, and the base and collector nets unmatched.
-
-Failures met
-------------
-
-M2.b on 48 notches
-   The Metal2 straps were 0.20 µm high and the via pads on them 0.21 µm, which left 5 nm steps
-   between neighbouring pads. Straps and risers are now exactly as wide as the pads.
-
-Loop delay 2.23 ns at tt on the extracted cell
-   With the loop pair at the far end of the upper row, the gate and mirror nets crossed the cell,
-   and each device's risers ran 0.29 µm apart over the whole channel. Moving the loop pair over the
-   y sink and the top mirror next to it gave 2.10 ns. A riser pitch of 1.5 µm gave 1.76 ns, and
-   tracks ordered by row gave 1.64 ns, for 100 µm² more area. A track pitch of 1.2 µm was slower,
-   because the risers grow longer.
-
-Spec row open while bias is undrawn
-   signoff holds a row to drawn layouts of every cell its bench instantiates, and the old bench
-   instantiated bias. The row now runs on ``benches/cccii_cell.sp``, which holds the cell alone.
-
-Loop delay 2.17 ns at ff_hot after the npn split
-   The first A B B A layout kept Mcas to the right of the npn pair. That moved it 15 µm away from
-   Mtop, and the wiring on pmirror grew from 5.0 to 9.6 fF (2.02, 1.86 and 2.17 ns at tt, ss_cold and
-   ff_hot). Spreading the npn risers to 1.5 µm gave 2.00, 1.84 and 2.15 ns. Moving Mcas between the
-   Q3 units, under Mtop, gave 1.85, 1.70 and 1.99 ns. Moving Mbot and Mbotout to the left of the
-   lower row, to shorten nmirror, shifted the npn pair away from Mtop and gave 2.33 ns at ff_hot,
-   so that was not kept.
