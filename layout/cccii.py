@@ -34,12 +34,12 @@ TRACK = 1.0           # channel track pitch, because coupling along the tracks c
 TRACK_WIDTH = 0.2     # stays under the 0.39 um wide-metal bound
 CHANNEL_MARGIN = 0.6
 OUTSIDE_MARGIN = 0.5  # tracks above and below the rows, from the wells and the substrate tie
+GAP = 1.5             # activ to activ inside a row
+WIRE = 0.105          # half width of straps and risers, equal to the via pads
 
 # quiet nets of one row, on tracks outside the channel so that the risers across it stay short
 ABOVE = ["vdda", "io", "replica"]
 BELOW = ["sink", "vcn", "vcp"]
-GAP = 1.5             # activ to activ inside a row
-WIRE = 0.105          # half width of straps and risers, equal to the via pads
 
 
 # device sizes from the schematic
@@ -268,7 +268,10 @@ def draw_npn(top, kit, name, nets, x, y):
 
 
 def draw_tap(top, kit, kind, net, x, y, length, columns, height=1.0):
-    """ntap1 or ptap1 strip with risers at the given columns. The ntap1's nBuLay needs 0.52 um of height (NBL.a)."""
+    """ntap1 or ptap1 strip with risers at the given columns.
+
+    The ntap1 draws nBuLay 0.24 um around itself, so it needs 0.52 um of height for NBL.a.
+    """
     cell = kit.pcell(kind, w=f"{length:g}u", l=f"{height:g}u")
     top.cell.add(gdstk.Reference(cell, (x, y)))
     device = Device(kind, x, y)

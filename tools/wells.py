@@ -13,7 +13,7 @@ NWELL = (31, 0)
 TEXT = (63, 0)
 LABEL = "well="
 
-# the kit's ntap-free well model: the outer junction of its isolation box
+# the kit's nearest model of a well junction, the outer junction of its isolation box
 MODEL_SUBCKT = "ddnwpsub"
 AREA_MODEL = "doutcaparea_mod"
 CORNER_MODEL = "doutcapcorner_mod"
