@@ -71,17 +71,25 @@ CODES = [0, 32, 64, 96, 127]
 
 
 def test_code_law_known_answer():
-    unit, miss = modelfit.code_law(CODES, [15.6e-9 * (64 + code) for code in CODES])
+    unit, misses = modelfit.code_law(CODES, [15.6e-9 * (64 + code) for code in CODES])
     assert unit == pytest.approx(15.6e-9, rel=1e-12)
-    assert miss == pytest.approx(0, abs=1e-9)
+    assert misses == pytest.approx([0] * len(CODES), abs=1e-9)
 
 
 def test_code_law_shows_a_bit_of_half_weight():
     # bit 5 worth 16 units instead of 32: codes 32, 96 and 127 lose 16 Iu
     currents = [15.6e-9 * (64 + code - 16 * (code >> 5 & 1)) for code in CODES]
-    unit, miss = modelfit.code_law(CODES, currents)
+    unit, misses = modelfit.code_law(CODES, currents)
     assert unit == pytest.approx(15.6e-9 * 0.9221, rel=1e-3)
-    assert miss > 8
+    assert misses == pytest.approx([5.409, -9.239, 10.818, -3.830, -1.210], abs=2e-3)
+
+
+def test_code_law_sees_a_small_miss_at_one_code():
+    # 0.6 LSB short at code 32 alone, which the other four codes do not hide
+    currents = [15.6e-9 * (64 + code - 0.6 * (code == 32)) for code in CODES]
+    _, misses = modelfit.code_law(CODES, currents)
+    # the fit through the other codes takes up a tenth of it
+    assert misses == pytest.approx([0.040, -0.540, 0.080, 0.100, 0.120], abs=2e-3)
 
 
 @pytest.mark.parametrize("codes, currents", [
@@ -110,6 +118,56 @@ def test_delay_of_a_lag_is_positive():
     response = 1 / (1 + 2j * math.pi * FO * tau)
     assert modelfit.delay(response, FO) == pytest.approx(math.atan(2 * math.pi * FO * tau) / (2 * math.pi * FO))
     assert modelfit.delay(response.conjugate(), FO) < 0
+
+
+# lag of a step response
+
+def lag_response(time, start, lags, gain=1.0):
+    """Response of one or two first-order stages in series to an ideal step at start."""
+    after = np.clip(time - start, 0, None)
+    if len(lags) == 1:
+        out = 1 - np.exp(-after / lags[0])
+    else:
+        first, second = lags
+        out = 1 - (first * np.exp(-after / first) - second * np.exp(-after / second)) / (first - second)
+    return 1.4 + gain * out
+
+
+def ramp_response(time, start, edge, lag):
+    """One first-order stage driven by a linear step of the given edge."""
+    ramp = lambda moment: np.clip(moment, 0, None) - lag * (1 - np.exp(-np.clip(moment, 0, None) / lag))
+    return 1.4 + (ramp(time - start) - ramp(time - start - edge)) / edge
+
+
+def test_step_lag_of_one_stage():
+    time = np.linspace(0, 300e-9, 15001)
+    response = ramp_response(time, 100e-9, 0.2e-9, 7e-9)
+    assert modelfit.step_lag(time, response, 100e-9, 300e-9, 0.2e-9) == pytest.approx(7e-9, rel=1e-3)
+
+
+def test_step_lag_adds_stages_and_ignores_the_sign():
+    time = np.linspace(0, 300e-9, 15001)
+    response = lag_response(time, 100e-9, [6e-9, 3e-9], gain=-23e-3)
+    assert modelfit.step_lag(time, response, 100e-9, 300e-9) == pytest.approx(9e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["unsettled", "flat", "nan", "backwards", "outside"])
+def test_step_lag_rejects_garbled_input(change):
+    time = np.linspace(0, 300e-9, 15001)
+    response = ramp_response(time, 100e-9, 0.2e-9, 7e-9)
+    start, stop = 100e-9, 300e-9
+    if change == "unsettled":
+        stop = 115e-9
+    elif change == "flat":
+        response = np.full_like(time, 1.4)
+    elif change == "nan":
+        response[500] = float("nan")
+    elif change == "backwards":
+        time = time[::-1].copy()
+    else:
+        stop = 400e-9
+    with pytest.raises(FitError):
+        modelfit.step_lag(time, response, start, stop, 0.2e-9)
 
 
 # capacitors of a netlist

@@ -73,7 +73,7 @@ def power_law(currents, values, tolerance):
 
 
 def code_law(codes, currents, base=64):
-    """Unit current Iu of I = Iu*(base + CODE) by least squares through the origin, and the worst miss in Iu."""
+    """Unit current Iu of I = Iu*(base + CODE) by least squares through the origin, and each code's miss in Iu."""
     codes = np.asarray(codes, dtype=float)
     currents = np.asarray(currents, dtype=float)
     if codes.ndim != 1 or codes.shape != currents.shape or len(codes) < 2:
@@ -84,7 +84,7 @@ def code_law(codes, currents, base=64):
         raise FitError("codes must be distinct and non-negative, currents positive")
     steps = base + codes
     unit = float(np.dot(steps, currents) / np.dot(steps, steps))
-    return unit, float(np.max(np.abs(currents / unit - steps)))
+    return unit, [float(value) for value in currents / unit - steps]
 
 
 def bandwidth_ratio(settings, ratios):
@@ -104,6 +104,36 @@ def delay(response, frequency):
     if not (frequency > 0 and np.isfinite(response) and response != 0):
         raise FitError("delay needs a finite non-zero response and a positive frequency")
     return float(-np.angle(response) / (2 * math.pi * frequency))
+
+
+def step_lag(time, response, start, stop, edge=0.0):
+    """Lag of a step response, the area between the settled step and the response from start to stop.
+
+    The input steps at start with a linear edge of the given length. The lag is the first moment of the
+    impulse response, which is all that a slow signal sees of any settled linear stage. A response that
+    has not settled over the last fifth of the window is an error.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.ndim != 1 or time.shape != response.shape or len(time) < 2:
+        raise FitError("time and response must be equal-length vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(response))):
+        raise FitError("non-finite input")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time must rise")
+    if not (time[0] <= start < stop <= time[-1]) or edge < 0 or edge >= stop - start:
+        raise FitError("the step window lies outside the record")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(window, time, response)
+    tail = window >= stop - 0.2 * (stop - start)
+    if np.count_nonzero(tail) < 5:
+        raise FitError("too few points in the settled part of the window")
+    final = float(np.mean(values[tail]))
+    change = final - values[0]
+    if change == 0 or np.max(np.abs(values[tail] - final)) > 0.02 * abs(change):
+        raise FitError("the step response has not settled within its window")
+    return float(np.trapezoid(1 - (values - values[0]) / change, window) - edge / 2)
 
 
 def spice_number(text):
