@@ -7,8 +7,11 @@ from benchrun import CODE_BITS, ROOT, BenchError
 OSDI = ROOT / "build" / "model" / "aurtune.osdi"
 RCAL = 10e3
 VLOAD = 1.4
-# rising delay of the delay cell in the auto-zero and strobe paths, tt (the model bench's delay run)
+# detector at tt, from the model bench's detector run: rising delay of the delay cell in the auto-zero
+# and strobe paths, lag of the preamp into the store and of both stages to the latch input
 SAMPLE_DELAY_NS = 5.74
+STORE_LAG_NS = 8.88
+COMPARE_LAG_NS = 1.82
 
 
 def card(params, vddd):
@@ -21,11 +24,13 @@ def instance(bw_pins="bwo0 bwo1"):
     return f"Nmodel iin n1 lp bp hp {' '.join(CODE_BITS)} {bw_pins} half done aurmod"
 
 
-def detector(vddd, delay_ns=SAMPLE_DELAY_NS, fall_ns=None):
+def detector(vddd, delay_ns=SAMPLE_DELAY_NS, fall_ns=None, store_lag_ns=STORE_LAG_NS, compare_lag_ns=COMPARE_LAG_NS):
     """Rcal into VLOAD, a sample at the delayed auto-zero and a latch at the delayed strobe.
 
     delay_ns delays rising edges and fall_ns (delay_ns unless given) falling ones, so the store opens
-    fall_ns after the auto-zero falls and the latch fires delay_ns after the strobe rises.
+    fall_ns after the auto-zero falls and the latch fires delay_ns after the strobe rises. The store
+    takes the lowpass node through a buffer and a lag of store_lag_ns, and the comparator through one of
+    compare_lag_ns, so that neither loads Rcal.
     """
     fall_ns = delay_ns if fall_ns is None else fall_ns
     return f"""
@@ -42,13 +47,22 @@ Adelaystrobe strobe_seen strobe_delayed late
 Aazlevel [az_delayed] [az_late] azlevel
 .model azlevel dac_bridge out_low=0 out_high=1 t_rise=200p t_fall=200p
 
-* auto-zero store, then the sign of the lowpass change at the strobe
+* preamp lags of the detector, behind buffers
+Estorein storein 0 lp 0 1
+Rstorelag storein storelag 1k
+Cstorelag storelag 0 {store_lag_ns:.4g}p
+Ecomparein comparein 0 lp 0 1
+Rcomparelag comparein comparelag 1k
+Ccomparelag comparelag 0 {compare_lag_ns:.4g}p
+
+* auto-zero store, then the sign of the lagged lowpass change at the strobe
 * The 1 uV offset keeps the comparator off its threshold at the operating point, where lp and held are
 * equal and the analog and event solutions otherwise alternate without end once vref differs from VLOAD.
-Sstore lp held az_late 0 store
-.model store sw vt=0.5 vh=0 ron=1k roff=1e13
+Estore storedrive 0 storelag 0 1
+Sstore storedrive held az_late 0 store
+.model store sw vt=0.5 vh=0 ron=1 roff=1e13
 Chold held 0 1p
-Bdiff diff 0 v=v(lp) - v(held) + 1u
+Bdiff diff 0 v=v(comparelag) - v(held) + 1u
 Acompare [diff] [rose] compare
 .model compare adc_bridge in_low=0 in_high=0
 Alatch rose strobe_delayed null null sign_bit null latch
@@ -67,7 +81,8 @@ Btone 0 n1 i={amplitude_ua}e-6 * (2 * v(tone) / {vddd} - 1) * v(cal) / {vddd}
 
 
 def calibration_deck(params, vddd, release_us=2.0, stop_us=22.0, bw=1, average_ua=0.0, pd_tone_ua=0.0,
-                     tone_ua=1.5, delay_ns=SAMPLE_DELAY_NS, fall_ns=None, temp=27.0, extra=""):
+                     tone_ua=1.5, delay_ns=SAMPLE_DELAY_NS, fall_ns=None, store_lag_ns=STORE_LAG_NS,
+                     compare_lag_ns=COMPARE_LAG_NS, temp=27.0, extra=""):
     """The model calibrated by the logic from reset release; prints cal_time_us and the code pin levels."""
     return f"""aurtune model calibrated by the logic
 .include $ROOT/benches/fixture.spice
@@ -82,7 +97,7 @@ Ipdtone iin 0 sin(0 {pd_tone_ua}u 2meg)
 * outputs
 Xbp bp 0 outload
 Xhp hp 0 outload
-{detector(vddd, delay_ns, fall_ns)}
+{detector(vddd, delay_ns, fall_ns, store_lag_ns, compare_lag_ns)}
 {tone(vddd, tone_ua)}
 {benchrun.logic(vddd, release_us, bw)}
 {extra}
