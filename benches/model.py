@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Verilog-A model fitted at the corner, calibrated with the logic, against the transistor core at its code."""
+"""Verilog-A model fitted at the corner and calibrated with the logic, against the transistor core calibrated by replay."""
 import csv
 import json
 import os
@@ -9,6 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import benchrun
+import measure
+import mismatch
 import modelfit
 import modelrun
 from benchrun import ROOT, BenchError
@@ -21,7 +23,7 @@ CELL_CURRENTS = [0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6, 6e-6, 8e-6, 12
 FIT_RANGE = (0.5e-6, 12e-6)
 # DC X current, as a share of Io, at which the slope of the X conductance is read
 SKEW_SHARE = 0.1
-# (code, BW, half step)
+# (code, BW, half step); the first five are the codes at which the code law is judged
 DAC_CASES = [(0, 1, 0), (32, 1, 0), (64, 1, 0), (96, 1, 0), (127, 1, 0), (64, 1, 1), (64, 0, 0), (64, 2, 0), (64, 3, 0)]
 DAC_OUTPUTS = ["io1", "io2", "io3", "io4", "ib_c5", "ib_in"]
 BIAS_NODES = ["vref", "vcn", "vcp", "vload"]
@@ -108,9 +110,9 @@ def dac_runs(settings, folder):
 
 
 def dac_parameters(rows):
-    """The code law part of the model card, the bias nodes at code 64 and the worst miss of the code law in LSB."""
+    """The code law part of the model card, the bias nodes at code 64 and the code law's miss in LSB by code."""
     law = [row for row in rows if row["case"][1:] == (1, 0)]
-    unit, miss = modelfit.code_law([row["case"][0] for row in law], [row["io1"] for row in law])
+    unit, misses = modelfit.code_law([row["case"][0] for row in law], [row["io1"] for row in law])
     middle = next(row for row in law if row["case"][0] == 64)
     half = next(row for row in rows if row["case"] == (64, 1, 1))
     trims = [row for row in rows if row["case"][0] == 64 and row["case"][2] == 0]
@@ -124,7 +126,8 @@ def dac_parameters(rows):
         "io_in": middle["ib_in"],
         "vref": middle["vref"],
     }
-    return params, {name: middle[name] for name in BIAS_NODES}, miss
+    misses = dict(zip([row["case"][0] for row in law], misses))
+    return params, {name: middle[name] for name in BIAS_NODES}, misses
 
 
 def cell_deck(settings, bias, currents):
@@ -220,20 +223,29 @@ def capacitor_runs(settings, folder):
     return {"cap1": totals["n1"], "cap2": totals["n2"], "cap3": totals["n3"], "cnx": totals["nx"]}
 
 
-def delay_deck(settings, bias):
-    """The auto-zero path of the core: a logic edge through its level shifter and the delay cell into the detector."""
+# detector run: the auto-zero high from 20 to 220 ns, a 1 mV step into rcal at each of STEPS_NS, the
+# first read at the preamp output while the store tracks, the second at the latch input once it holds
+STEPS_NS = (100.0, 330.0)
+WINDOWS_NS = ((100.0, 215.0), (330.0, 560.0))
+STEP_UA = 0.1
+EDGE_NS = 0.2
+
+
+def detector_deck(settings, bias):
+    """The auto-zero path of the core into the detector, and the detector's response to steps into rcal."""
     vdd, vddd = settings["vdd"], settings["vddd"]
-    return benchrun.preamble(settings, "aurtune model bench, sample delay", parents=False) + f"""
+    (first, second), step = STEPS_NS, STEP_UA
+    return benchrun.preamble(settings, "aurtune model bench, detector", parents=False) + f"""
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
 * logic edge with 200 ps transitions through 1 kOhm, as the logic drives the core
-Vaz azsource 0 pulse(0 {vddd} 20n 200p 200p 60n 200n)
+Vaz azsource 0 pulse(0 {vddd} 20n 200p 200p 200n 1u)
 Raz azsource az 1k
 Xupaz az azh azb vddd vdda 0 lsup
 Xdelayaz azh az_late vdda 0 delay
 
-* detector in calibration mode as the load, strobe held low
+* detector in calibration mode, strobe held low
 Xupstrobe 0 strobeh strobeb vddd vdda 0 lsup
 Xdelaystrobe strobeh strobe_late vdda 0 delay
 Xdetector rcal vload az_late strobe_late vdda 0 ib_det sign_high vdda 0 detector
@@ -242,28 +254,45 @@ Vload vload 0 {bias['vload']:.6g}
 Idet ib_det 0 10u
 Cw_sign sign_high 0 10f
 
+* steps into rcal, {1e-6 * step * 10e3 * 1e3:g} mV each
+Istep 0 rcal pwl(0 0 {first}n 0 {first + EDGE_NS}n {step}u {second}n {step}u {second + EDGE_NS}n {2 * step}u)
+
 .options method=gear
 .control
 set num_threads=1
-tran 20p 150n
+set wr_singlescale
+save azh az_late xdetector.prea xdetector.preb xdetector.lata xdetector.latb
+tran 100p {WINDOWS_NS[1][1] + 10}n
 meas tran rise_in when v(azh)={vdd / 2} rise=1
 meas tran rise_out when v(az_late)={vdd / 2} rise=1
 meas tran fall_in when v(azh)={vdd / 2} fall=1
 meas tran fall_out when v(az_late)={vdd / 2} fall=1
 {echo("rise_ns", "(rise_out - rise_in) * 1e9")}
 {echo("fall_ns", "(fall_out - fall_in) * 1e9")}
+{echo("az_open_ns", "fall_out * 1e9")}
+wrdata steps.txt v(xdetector.prea)-v(xdetector.preb) v(xdetector.lata)-v(xdetector.latb)
 .endc
 .end
 """
 
 
-def delay_run(settings, bias, folder):
-    """Rise and fall delay of the delay cell, the sample instants of the model's detector."""
-    values = benchrun.figures(benchrun.run_ngspice(delay_deck(settings, bias), folder, "delay"))
-    rise, fall = need(values, ["rise_ns", "fall_ns"], "delay")
+def detector_run(settings, bias, folder):
+    """Delays of the delay cell, the sample instants, and the detector's lags into the store and the latch."""
+    values = benchrun.figures(benchrun.run_ngspice(detector_deck(settings, bias), folder, "detector"))
+    rise, fall, opened = need(values, ["rise_ns", "fall_ns", "az_open_ns"], "detector")
     if not (0 < rise < 50 and 0 < fall < 50):
-        raise BenchError(f"delay run read {rise} ns and {fall} ns")
-    return rise, fall
+        raise BenchError(f"detector run read delays of {rise} ns and {fall} ns")
+    if not WINDOWS_NS[0][1] < opened < WINDOWS_NS[1][0] - 50:
+        raise BenchError(f"the store opened at {opened:.1f} ns, outside the gap between the step windows")
+    data = measure.read_columns(folder / "steps.txt", 3)
+    time = data[:, 0]
+    lags = []
+    for (start, stop), column in zip(WINDOWS_NS, (1, 2)):
+        lag = modelfit.step_lag(time, data[:, column], start * 1e-9, stop * 1e-9, EDGE_NS * 1e-9)
+        if not 0 < lag < 100e-9:
+            raise BenchError(f"detector lag of {lag * 1e9:.2f} ns from {start:g} ns")
+        lags.append(lag * 1e9)
+    return rise, fall, lags[0], lags[1]
 
 
 def write_quantities(path, quantities):
@@ -274,6 +303,14 @@ def write_quantities(path, quantities):
             writer.writerow([f"{current:.4g}"] + [f"{value:.6g}" for value in entry.values()])
 
 
+def transistor_calibration(settings, folder):
+    """The nominal core calibrated by the mismatch bench's replay; the code and its fractional lock."""
+    predicted, _ = mismatch.ac_search(settings, 0.0, folder / "ac")
+    offset, hysteresis, line = mismatch.detector_offset(settings, predicted, folder / "offset")
+    (code, fraction), _, _, _ = mismatch.replayed_lock(settings, predicted, offset, line, folder)
+    return code, fraction, offset, hysteresis
+
+
 def run():
     settings = benchrun.corner()
     if not os.environ.get("SIGNOFF_TEMP"):
@@ -282,31 +319,46 @@ def run():
     folder = settings["dir"]
 
     # block runs and the fit
-    dac, bias, miss = dac_parameters(dac_runs(settings, folder / "dac"))
+    dac, bias, misses = dac_parameters(dac_runs(settings, folder / "dac"))
     quantities = cell_runs(settings, bias, folder / "cell")
     write_quantities(folder / "cell" / "quantities.csv", quantities)
     fitted = [(current, entry) for current, entry in zip(CELL_CURRENTS, quantities) if FIT_RANGE[0] <= current <= FIT_RANGE[1]]
     cell = modelfit.cell_parameters([current for current, _ in fitted], [entry for _, entry in fitted])
     params = dict(dac, **cell, **capacitor_runs(settings, folder / "caps"), tfit=temp)
-    rise_ns, fall_ns = delay_run(settings, bias, folder / "delay")
+    rise_ns, fall_ns, store_lag_ns, compare_lag_ns = detector_run(settings, bias, folder / "detector")
+    detector = {"delay_ns": rise_ns, "fall_ns": fall_ns, "store_lag_ns": store_lag_ns, "compare_lag_ns": compare_lag_ns}
     # kept for the long records (make records), which run on this corner's fit
-    (folder / "params.json").write_text(json.dumps({"params": params, "delay_ns": rise_ns, "fall_ns": fall_ns},
-                                                   indent=1, sort_keys=True))
+    (folder / "params.json").write_text(json.dumps(dict(params=params, **detector), indent=1, sort_keys=True))
 
-    # model calibrated by the logic, then both at the model's code
-    code, cal_time = modelrun.calibrate(params, settings["vddd"], folder / "model_cal", temp=temp,
-                                        delay_ns=rise_ns, fall_ns=fall_ns)
+    # model calibrated by the logic
+    code, cal_time = modelrun.calibrate(params, settings["vddd"], folder / "model_cal", temp=temp, **detector)
     fo_model, q_model = modelrun.bandpass(params, settings["vddd"], code, folder / "model_ac", temp=temp)
-    fo_transistor, q_transistor = benchrun.bandpass(settings, code, 0.0, folder / "transistor_ac")
 
-    print(f"dac_law_miss_lsb = {miss:.4f}")
+    # transistors calibrated by the replay, and at the model's code
+    found, fraction, offset, hysteresis = transistor_calibration(settings, folder / "replay")
+    fo_transistor, q_transistor = benchrun.bandpass(settings, found, 0.0, folder / "transistor_ac")
+    fo_fixed, q_fixed = (fo_transistor, q_transistor) if found == code else \
+        benchrun.bandpass(settings, code, 0.0, folder / "transistor_model_code_ac")
+
+    for tried, miss in misses.items():
+        print(f"code_law_error_{tried}_lsb = {miss:.4f}")
+    print(f"code_law_error_lsb = {max(abs(miss) for miss in misses.values()):.4f}")
     print(f"sample_delay_ns = {rise_ns:.4f}")
+    print(f"sample_fall_ns = {fall_ns:.4f}")
+    print(f"store_lag_ns = {store_lag_ns:.4f}")
+    print(f"compare_lag_ns = {compare_lag_ns:.4f}")
     print(f"model_code = {code}")
     print(f"model_cal_time_us = {cal_time:.4f}")
+    print(f"transistor_code = {found}")
+    print(f"transistor_lock_code = {found + fraction:.3f}")
+    print(f"transistor_detector_offset_uv = {offset * 1e6:.2f}")
     print(f"fo_model_mhz = {fo_model / 1e6:.5f}")
     print(f"fo_transistor_mhz = {fo_transistor / 1e6:.5f}")
+    print(f"fo_transistor_model_code_mhz = {fo_fixed / 1e6:.5f}")
     print(f"q_model = {q_model:.4f}")
     print(f"q_transistor = {q_transistor:.4f}")
+    print(f"q_transistor_model_code = {q_fixed:.4f}")
+    print(f"fo_fixed_code_agreement_pct = {100 * (fo_model / fo_fixed - 1):.4f}")
     print(f"fo_agreement_pct = {100 * (fo_model / fo_transistor - 1):.4f}")
 
 
