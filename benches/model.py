@@ -311,6 +311,19 @@ def transistor_calibration(settings, folder):
     return code, fraction, offset, hysteresis
 
 
+def print_law(misses):
+    for tried, miss in misses.items():
+        print(f"code_law_error_{tried}_lsb = {miss:.4f}")
+    print(f"code_law_error_lsb = {max(abs(miss) for miss in misses.values()):.4f}")
+
+
+def run_law():
+    """The dac run and the code law's miss by code, without the rest of the bench."""
+    settings = benchrun.corner()
+    _, _, misses = dac_parameters(dac_runs(settings, settings["dir"] / "dac"))
+    print_law(misses)
+
+
 def run():
     settings = benchrun.corner()
     if not os.environ.get("SIGNOFF_TEMP"):
@@ -340,9 +353,7 @@ def run():
     fo_fixed, q_fixed = (fo_transistor, q_transistor) if found == code else \
         benchrun.bandpass(settings, code, 0.0, folder / "transistor_model_code_ac")
 
-    for tried, miss in misses.items():
-        print(f"code_law_error_{tried}_lsb = {miss:.4f}")
-    print(f"code_law_error_lsb = {max(abs(miss) for miss in misses.values()):.4f}")
+    print_law(misses)
     print(f"sample_delay_ns = {rise_ns:.4f}")
     print(f"sample_fall_ns = {fall_ns:.4f}")
     print(f"store_lag_ns = {store_lag_ns:.4f}")
@@ -364,7 +375,8 @@ def run():
 
 def main():
     try:
-        run()
+        # the code law row has a bench of its own, so that its fault reruns only the dac run
+        run_law() if sys.argv[1:] == ["--law"] else run()
     except modelfit.FitError as error:
         raise BenchError(f"fit: {error}")
 
