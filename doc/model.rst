@@ -6,7 +6,7 @@ three capacitors, the input cell and highpass, and the code law of the dac. It i
 only. The logic, the tone and the detector are built around it in ngspice by ``tools/modelrun.py``,
 and ``make model`` compiles it with OpenVAF to ``build/model/aurtune.osdi``. Long records run on it,
 and the ``model`` bench checks it at every corner against the transistor core with the extracted
-cccii.
+cccii, each calibrated on its own.
 
 =====================  =====  ===========================================================
 Port                   Dir    Function
@@ -100,55 +100,135 @@ at 40 µA) and c5 only loads N1 through its Y terminal. A fit that misses its po
 set share (0.5% for Rx·Io and alpha) stops the bench. The raw quantities of each current are kept in
 ``cell/quantities.csv`` in the run folder.
 
-The calibration deck around the model has an ideal store and latch. They sample at the rise and fall
-delays of the ``delay`` cell, which a delay run measures at the corner with its ``lsup`` in front and
-the detector as its load. The tone is ±1.5 µA into N1 and Rcal is 10 kΩ into 1.4 V.
+Detector
+--------
+
+The calibration deck around the model (``tools/modelrun.py``) has an ideal detector with the delays
+and lags of the real one. The lowpass output goes through Rcal (10 kΩ) into 1.4 V, as in the core,
+and the tone is ±1.5 µA into N1. The store and the comparator each see the Rcal node through a
+buffer and a first-order lag, so neither loads Rcal. The store tracks while the delayed auto-zero is
+high and holds when it falls, and the latch takes the sign of the lagged node against the held value
+at the delayed strobe. The store's switch (1 Ω onto 1 pF) adds 1 ps.
+
+The bench fits the four detector figures at the corner from one transient of the ``delay`` and
+``detector`` cells, with the auto-zero and strobe through their ``lsup`` level shifters and the
+detector biased at 10 µA. A 1 mV step into Rcal is applied once while the auto-zero is high and once
+after the store holds.
+
+==================  ==============================================================================
+Figure              Source at the corner
+==================  ==============================================================================
+sample_delay_ns     rise of the auto-zero at the ``delay`` output after the ``lsup`` output
+sample_fall_ns      the same for its fall, so the store holds this long after the logic's edge
+store_lag_ns        the preamp output (prea − preb) after the first step
+compare_lag_ns      the latch input (lata − latb) after the second step
+==================  ==============================================================================
+
+Each lag is the area between the settled step and the response, which is the first moment of the
+stage's impulse response (``modelfit.step_lag``). At 2 MHz a lag of a few ns acts as a pure delay,
+so this one figure describes a response of any order. It carries Rcal with the detector's input
+capacitance, the preamp and, for the compare lag, the second stage. The store lag is the larger one
+because during the auto-zero the preamp drives its store capacitors into clamped nodes, and after it
+they float. A response that has not settled within 2% over the last fifth of its window stops the
+bench.
+
+The former deck stored the Rcal node itself through 1 kΩ onto 1 pF, which loaded Rcal and lagged
+about 10 ns, and it had no preamp lag. It calibrated to codes 61, 54 and 62 at tt, ss_cold and ff_hot,
+against 61, 55 and 61 now. The defaults of ``modelrun.detector`` are the fit at tt, for the logic
+bench, which runs without a fit.
 
 The model bench
 ---------------
 
-``benches/model.py`` runs, one ngspice run at a time, the dac, cell, capacitor and delay runs, fits
-the model (``tools/modelfit.py``), calibrates it with the logic through d_cosim and Verilator, takes
-the model's bandpass at its final code with the half step on, and then the transistor core in run
-mode at that code. It prints ``fo_agreement_pct = 100·(fo_model/fo_transistor − 1)``, held to ±2% by
-the specification, and beside it the model's code and calibration time, both centres and both Q, the
-sample delay and the worst miss of the dac's code law in LSB. It takes about 30 s of one core a
-corner.
+``benches/model.py`` runs, one ngspice run at a time, the dac, cell, capacitor and detector runs,
+fits the model (``tools/modelfit.py``) and calibrates it with the logic through d_cosim and
+Verilator. It then calibrates the nominal transistor core, on the same header and cells, with the
+replay of the ``mismatch`` bench: the AC search, the offset staircase and the tone transients of
+``benches/mismatch.py``, which ``make replay-check`` holds against the ``whole`` transient. Both
+bandpass centres are taken in run mode at 0 µA of average, each at its own code, and the
+transistors' also at the model's code when the two codes differ.
+
+The row ``model_agreement`` compares the two calibrated centres, so a fault in the model's filter,
+code law or detector moves it. The fixed-code figure beside it has both at the model's code, as the
+row did before, and judges the filter alone. The two are equal while the codes agree.
+
+==================================  ==========================================================================
+Figure                              Meaning
+==================================  ==========================================================================
+fo_agreement_pct                    100·(fo_model/fo_transistor − 1), each calibrated, ±2% by the
+                                    specification (row ``model_agreement``)
+fo_fixed_code_agreement_pct         the same with the transistors at the model's code
+model_code, transistor_code         the calibrated codes
+transistor_lock_code                the replay's code plus its fractional crossing above it
+code_law_error_N_lsb                Io1/iu1 − (64 + N) at code N = 0, 32, 64, 96, 127, BW = 01, in LSB
+code_law_error_lsb                  the largest of the five in magnitude
+sample_delay_ns, sample_fall_ns,    the detector figures above
+store_lag_ns, compare_lag_ns
+fo_model_mhz, fo_transistor_mhz,    centres, the last with the transistors at the model's code
+fo_transistor_model_code_mhz
+q_model, q_transistor,              Q at the same points
+q_transistor_model_code
+model_cal_time_us                   the model's calibration time
+==================================  ==========================================================================
+
+The replay prints its own figures too (``stair_*``, ``tone_reltol``), which no row judges.
+
+The project's own row ``model_code_law`` holds ``code_law_error_lsb`` to 0.5 LSB at every corner. It
+is judged on the ``model_law`` bench, which runs ``benches/model.py --law``, that is the dac run
+alone in about 20 s of one core, so a fault on the row does not rerun the replay. The row sees a
+wrong bit weight directly. The least-squares unit takes up part of a miss, so a single code short by
+0.6 LSB reads −0.54 LSB and is caught.
+
+A corner takes 4 min 36 s to 4 min 59 s of one core (user time of ``signoff sim`` at tt, ss_cold and
+ff_hot, 2026-12-25), of which the replay is about 4 min and the rest about 35 s. The bench's limit
+is 20 minutes, as for the ``mismatch`` bench that runs the same replay, because a loaded CI machine
+has run that replay up to three times slower.
 
 Results
 -------
 
 The figures come from the model and from the core with the extracted cccii in its six positions and
-every other block on its schematic. They were printed on 2026-12-25 by ``signoff sim`` of the
-``model`` bench at each corner, from a configuration that includes ``signoff/aurtune.toml`` and adds
-the bench's entry. The codes of the whole circuit are those of the CI run of commit cddc4d5.
+every other block on its schematic. They were printed on 2026-12-25 by
+``signoff sim signoff/aurtune.toml model --corner CORNER`` at each corner. The codes of the whole
+circuit are those of the CI run of commit 28d985c.
 
 =======================================  ========  ========  ========
 Figure                                   tt        ss_cold   ff_hot
 =======================================  ========  ========  ========
-Model's calibrated code                  61        54        62
+Model's calibrated code                  61        55        61
+Transistors' code, replay                61        55        61
+Transistors' lock, replay                61.15     55.74     61.46
 Code of the whole circuit (transistors)  61        55        61
+Model fo at its code, MHz                2.0090    2.0180    1.9953
+Transistor fo at its code, MHz           2.0066    2.0136    1.9937
+fo agreement, calibrated (limit ±2%)     +0.12%    +0.22%    +0.08%
+fo agreement at the model's code         +0.12%    +0.22%    +0.08%
+Model Q                                  1.976     2.005     1.969
+Transistor Q                             1.990     2.003     1.981
+Code law error at code 0, LSB            +0.012    +0.017    +0.022
+Code law error at code 32, LSB           +0.011    +0.017    +0.015
+Code law error at code 64, LSB           +0.006    +0.010    +0.006
+Code law error at code 96, LSB           −0.001    −0.002    −0.003
+Code law error at code 127, LSB          −0.013    −0.020    −0.016
+Sample delay, rise and fall, ns          5.73/5.79 7.10/7.22 4.70/4.70
+Store lag, ns                            8.88      13.92     5.55
+Compare lag, ns                          1.82      2.67      1.23
 Model calibration time, µs               18.88     18.88     18.88
-Model fo at its code, MHz                2.0090    2.0027    2.0096
-Transistor fo at that code, MHz          2.0066    1.9983    2.0080
-fo agreement (limit ±2%)                 +0.12%    +0.22%    +0.08%
-Model Q                                  1.976     2.007     1.964
-Transistor Q                             1.990     2.008     1.977
-Sample delay of the ``delay`` cell, ns   5.74      7.10      4.70
-Worst miss of the code law, LSB          0.013     0.020     0.022
 =======================================  ========  ========  ========
 
-Run by hand on the same day with the bench's own functions, the agreement at codes 0 and 127 was
-+0.18% and +0.04% at tt, +0.42% and +0.25% at ss_cold and +0.07% and −0.02% at ff_hot, so the model
-follows the transistors over the whole code range and not only near the lock.
+Run by hand with the bench's own functions on the earlier detector, the agreement at codes 0 and 127
+was +0.18% and +0.04% at tt, +0.42% and +0.25% at ss_cold and +0.07% and −0.02% at ff_hot, so the
+model's filter follows the transistors over the whole code range and not only near the lock. The
+filter has not changed since.
 
 Where the model differs
 -----------------------
 
-The model's calibration lands within one code of the whole circuit's. Its detector is ideal apart
-from the delay cell, so the tone switch, the Rcal pole, the preamp's lag and the detector's offset,
-hysteresis and noise are left out, and so is the code-step residue of the real tone and dac. Near a
-decision threshold that is worth a code, as at ss_cold and ff_hot above.
+The model's calibration lands on the transistors' code at all three corners. Its detector has the
+delay cell's delays and the two fitted lags, and leaves out the tone switch, the preamp's offset,
+hysteresis and noise, its large-signal behaviour, and the code-step residue of the real tone and
+dac. The replay's lock crossing lies 0.26 code below the next code at ss_cold, so there a quarter of
+a code between the two detectors would move one calibration by a code, about 0.8% of fo.
 
 These are left out of the filter as well:
 
@@ -170,13 +250,20 @@ These are left out of the filter as well:
 * Supply, noise and mismatch. Every parameter is taken at the corner's VDDA, the model is noiseless,
   and the bench fits it to the nominal devices only.
 
-Planted fault
--------------
+Planted faults
+--------------
+
+``tests/faults/model_sample_late.patch`` gives the model's auto-zero path its own delay model, 30 ns
+longer than the delay cell's, so the store holds 30 ns late. The model then calibrates to codes 54,
+49 and 54 at tt, ss_cold and ff_hot, and its calibrated centre reads −4.9%, −4.3% and −4.9% against
+the transistors' (``modelrun.calibrate`` on each corner's fit, 2026-12-25). With the patch applied
+to a copy of the project, the ``model`` bench at tt read −4.90%, so ``model_agreement`` fails,
+while the fixed-code figure read +0.12%, as the row did before.
 
 ``tests/faults/dac_bit5_weight.patch`` gives the bit 5 stacks of the dac 32 units instead of 64, as if
-the line had been copied from bit 4, so bit 5 weighs 16 Iu instead of 32. The dac run then misses its
-code law by 10.8 LSB, the fitted iu1 falls by 8%, the model calibrates to code 71, 64 and 72, and
-there the transistors run 7% faster than the model. With the patch applied to a copy of the project,
-the ``model`` bench read −6.87% at tt, −6.76% at ss_cold and −6.90% at ff_hot, and
-``signoff run --only faults`` on a configuration with the bench and the fault reported it caught by
-``spec:model_agreement`` at all three corners (2026-12-25).
+the line had been copied from bit 4, so bit 5 weighs 16 Iu instead of 32. With the patch applied to
+a copy of the project, ``model_law`` read a largest miss of 10.82 LSB at every corner (+5.42, −9.23,
++10.82, −3.83 and −1.22 LSB at the five codes, tt), so ``model_code_law`` fails. Both calibrations
+still centre fo, so ``model_agreement`` need not see it. The ``model`` bench itself stops at tt with
+this patch, because the dac then has a gap between codes 63 and 64 that holds the lock, and the
+replay's tone transients never try those two codes.
