@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Verilog-A model fitted at the corner and calibrated with the logic, against the transistor core calibrated by replay."""
+import argparse
 import csv
 import json
 import os
@@ -254,7 +255,7 @@ Vload vload 0 {bias['vload']:.6g}
 Idet ib_det 0 10u
 Cw_sign sign_high 0 10f
 
-* steps into rcal, {1e-6 * step * 10e3 * 1e3:g} mV each
+* steps into rcal, {step * 10:g} mV each across Rcal
 Istep 0 rcal pwl(0 0 {first}n 0 {first + EDGE_NS}n {step}u {second}n {step}u {second + EDGE_NS}n {2 * step}u)
 
 .options method=gear
@@ -304,7 +305,7 @@ def write_quantities(path, quantities):
 
 
 def transistor_calibration(settings, folder):
-    """The nominal core calibrated by the mismatch bench's replay; the code and its fractional lock."""
+    """The nominal core calibrated by the mismatch bench's replay: code, fractional lock, detector offset and hysteresis."""
     predicted, _ = mismatch.ac_search(settings, 0.0, folder / "ac")
     offset, hysteresis, line = mismatch.detector_offset(settings, predicted, folder / "offset")
     (code, fraction), _, _, _ = mismatch.replayed_lock(settings, predicted, offset, line, folder)
@@ -363,6 +364,7 @@ def run():
     print(f"transistor_code = {found}")
     print(f"transistor_lock_code = {found + fraction:.3f}")
     print(f"transistor_detector_offset_uv = {offset * 1e6:.2f}")
+    print(f"transistor_detector_hysteresis_uv = {hysteresis * 1e6:.2f}")
     print(f"fo_model_mhz = {fo_model / 1e6:.5f}")
     print(f"fo_transistor_mhz = {fo_transistor / 1e6:.5f}")
     print(f"fo_transistor_model_code_mhz = {fo_fixed / 1e6:.5f}")
@@ -374,9 +376,14 @@ def run():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    # the code law row has a bench of its own, so that its fault reruns only the dac run
+    parser.add_argument("--law", action="store_true", help="only the dac run and the code law's miss")
     try:
-        # the code law row has a bench of its own, so that its fault reruns only the dac run
-        run_law() if sys.argv[1:] == ["--law"] else run()
+        if parser.parse_args().law:
+            run_law()
+        else:
+            run()
     except modelfit.FitError as error:
         raise BenchError(f"fit: {error}")
 
