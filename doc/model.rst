@@ -254,16 +254,28 @@ Planted faults
 --------------
 
 ``tests/faults/model_sample_late.patch`` gives the model's auto-zero path its own delay model, 30 ns
-longer than the delay cell's, so the store holds 30 ns late. The model then calibrates to codes 54,
-49 and 54 at tt, ss_cold and ff_hot, and its calibrated centre reads −4.9%, −4.3% and −4.9% against
-the transistors' (``modelrun.calibrate`` on each corner's fit, 2026-12-25). With the patch applied
-to a copy of the project, the ``model`` bench at tt read −4.90%, so ``model_agreement`` fails,
-while the fixed-code figure read +0.12%, as the row did before.
+longer than the delay cell's, so the store holds 30 ns late. With the patch applied to a copy of the
+project, the ``model`` bench (``signoff sim`` at each corner, 2026-12-25) read:
+
+=====================================  ========  ========  ========
+Figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+Model's calibrated code                54        49        54
+Transistors' code, replay              61        55        61
+fo agreement, calibrated (limit ±2%)   −4.90%    −4.30%    −4.93%
+fo agreement at the model's code       +0.12%    +0.23%    +0.08%
+=====================================  ========  ========  ========
+
+So ``model_agreement`` fails at every corner, while the fixed-code figure, which the row used to be,
+does not move.
 
 ``tests/faults/dac_bit5_weight.patch`` gives the bit 5 stacks of the dac 32 units instead of 64, as if
 the line had been copied from bit 4, so bit 5 weighs 16 Iu instead of 32. With the patch applied to
 a copy of the project, ``model_law`` read a largest miss of 10.82 LSB at every corner (+5.42, −9.23,
-+10.82, −3.83 and −1.22 LSB at the five codes, tt), so ``model_code_law`` fails. Both calibrations
-still centre fo, so ``model_agreement`` need not see it. The ``model`` bench itself stops at tt with
-this patch, because the dac then has a gap between codes 63 and 64 that holds the lock, and the
++10.82, −3.83 and −1.22 LSB at the five codes, tt), so ``model_code_law`` fails. The fault is aimed
+at that row because both calibrations would still centre fo. The ``model`` bench itself stops at tt
+with this patch, because the dac then has a gap between codes 63 and 64 that holds the lock, and the
 replay's tone transients never try those two codes.
+
+Both faults were run as patched copies with ``signoff sim``, and not through ``signoff run --only
+faults``.
