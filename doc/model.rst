@@ -179,8 +179,9 @@ alone in about 20 s of one core, so a fault on the row does not rerun the replay
 wrong bit weight directly. The least-squares unit takes up part of a miss, so a single code short by
 0.6 LSB reads −0.54 LSB and is caught.
 
-A corner takes 4 min 36 s to 4 min 59 s of one core (user time of ``signoff sim`` at tt, ss_cold and
-ff_hot, 2026-12-25), of which the replay is about 4 min and the rest about 35 s. The bench's limit
+A corner takes 4.6 to 5.4 min of one core (user time of ``signoff sim`` runs at tt, ss_cold and
+ff_hot on 2026-12-25, with up to three other simulations on the machine), of which the replay is
+about 4 min and the rest about 35 s. The bench's limit
 is 20 minutes, as for the ``mismatch`` bench that runs the same replay, because a loaded CI machine
 has run that replay up to three times slower.
 
