@@ -51,7 +51,7 @@ set num_threads=1
 def corner_records(corner, fit, folder):
     vddd, temp = CORNERS[corner]
     params = fit["params"]
-    detector = {"delay_ns": fit["delay_ns"], "fall_ns": fit["fall_ns"]}
+    detector = {name: fit[name] for name in ["delay_ns", "fall_ns", "store_lag_ns", "compare_lag_ns"]}
     rows = {"iref": [], "average": [], "temperature": [], "thd": [], "pdtone": []}
 
     for scale in IREF_SCALES:
