@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Calibration logic through d_cosim around the Verilog-A model, judged on its waveforms, and the Icarus reset test."""
+"""Calibration logic through d_cosim around the Verilog-A model, judged on its waveforms, and its Icarus benches."""
 import os
 import re
 import subprocess
@@ -33,6 +33,23 @@ LOCKS = [-3.0, 0.0, 2.0, 10.2, 18.4, 26.6, 34.8, 43.0, 51.2, 59.4, 67.6, 75.8, 8
 IU1_GUESS = 15.7e-9
 GUESS_LOCK = 62.0
 
+# Locks that put a trial code on the detector's threshold: the half-step centre at code - 0.5 is the
+# calibration-mode centre at the code itself. Near 64 and 60 the votes land on their thresholds too.
+BOUNDARY_LOCKS = [63.5, 31.5, 95.5, 15.5, 47.5, 79.5, 111.5, 0.5, 126.5, 59.5, 60.5]
+
+# Signs planted on the logic's input in both vote windows, the dropped pair first and then the four
+# counted ones (1: fo above the tone), and the step from the search result that they must give.
+# The search itself runs on the model's decisions.
+PLANTED_LOCK = 43.0
+PLANTED = {
+    "planted_first_2to2": ([1, 1, 0, 1, 0], [1, 1, 1, 1, 1], 0),
+    "planted_first_3to1": ([0, 1, 1, 0, 1], [0, 0, 0, 0, 0], -1),
+    "planted_first_1to3": ([1, 0, 0, 1, 0], [1, 1, 1, 1, 1], 0),
+    "planted_second_2to2": ([0, 0, 0, 0, 0], [0, 0, 1, 0, 1], 0),
+    "planted_second_3to1": ([0, 0, 0, 0, 0], [1, 0, 0, 1, 0], 1),
+    "planted_second_1to3": ([0, 0, 0, 0, 0], [0, 1, 1, 0, 1], 0),
+}
+
 BW_PINS = [0b00, 0b10, 0b11]
 
 # reset asserted again this many clocks after the release (80 ns after a clock edge) and held four clocks
@@ -40,7 +57,7 @@ RESETS = {"reset_msb": 6, "reset_search": 57, "reset_vote_first": 121, "reset_vo
 RESET_CLOCKS = 4
 
 OUTPUTS = CODE_BITS + ["bwo0", "bwo1", "half", "tone", "az", "strobe", "cal", "done"]
-PINS = ["clk", "rst_n", "bw0", "bw1", "sign"]
+PINS = ["clk", "rst_n", "bw0", "bw1", "sign", "seen"]
 TONE_CLOCKS = 4
 
 
@@ -50,22 +67,52 @@ class WaveformError(BenchError):
 
 @dataclass(frozen=True)
 class Timing:
-    """Clock counts of the calibration, from the first clock edge after reset release."""
+    """Clock counts of the calibration. Clock k starts at the k-th rising edge after reset release, and
+    the first trial and the first tone period start in clock start."""
     trial: int = 16
     trials: int = 7
     vote: int = 20
     votes: int = 2
-    first_code: int = 64
+    majority: int = 3
+    start: int = 1
+
+    @property
+    def first_code(self):
+        return 1 << (self.trials - 1)
+
+    @property
+    def top(self):
+        return (1 << self.trials) - 1
+
+    @property
+    def search_end(self):
+        return self.start + self.trial * self.trials
 
     @property
     def done(self):
-        return self.trial * self.trials + self.vote * self.votes
+        """The clock in which CAL_DONE is first high."""
+        return self.search_end + self.vote * self.votes
 
     @property
     def boundaries(self):
-        search = [self.trial * step for step in range(1, self.trials + 1)]
-        end = self.trial * self.trials
-        return search + [end + self.vote * step for step in range(1, self.votes + 1)]
+        search = [self.start + self.trial * step for step in range(1, self.trials + 1)]
+        return search + [self.search_end + self.vote * step for step in range(1, self.votes + 1)]
+
+    @property
+    def periods(self):
+        return (self.done - self.start) // TONE_CLOCKS
+
+    def strobe_clock(self, period):
+        return self.start + TONE_CLOCKS * period + 1
+
+    def decision_periods(self):
+        per_trial = self.trial // TONE_CLOCKS
+        return [per_trial * (step + 1) - 1 for step in range(self.trials)]
+
+    def vote_periods(self, window):
+        """The dropped period of a vote window and its counted ones."""
+        first = (self.trial * self.trials + self.vote * window) // TONE_CLOCKS
+        return first, list(range(first + 1, first + self.vote // TONE_CLOCKS))
 
 
 # waveform access
@@ -187,20 +234,62 @@ def outcome(wave):
     return final, float(rises[0] - release), int(np.sum(edges <= rises[0]))
 
 
-def counted_votes(wave, timing=Timing()):
-    """For each vote, its code and the latch output after each strobe that it counts (all but its first),
-    or None when the code moves within a vote."""
+def seen_signs(wave, timing=Timing()):
+    """The sign that the logic saw in each tone period of the calibration, read late in the strobe's clock,
+    just before the edge on which the logic takes it."""
     _, edges, period, _ = calibration(wave)
+    clocks = np.array([timing.strobe_clock(number) for number in range(timing.periods)])
+    if clocks[-1] > len(edges):
+        raise WaveformError(f"{wave['path']}: the record ends before the last strobe of the calibration")
+    return [int(level) for level in levels(wave, "seen", edges[clocks - 1] + 0.9 * period)]
+
+
+def reference_codes(signs, timing=Timing()):
+    """The code of each trial and vote window and the final code, from the sign of every tone period
+    (1 when fo is above the tone), by the rules of the search and the votes alone."""
+    if timing.votes != 2:
+        raise WaveformError(f"the reference knows two vote windows, not {timing.votes}")
+    if len(signs) != timing.periods or any(sign not in (0, 1) for sign in signs):
+        raise WaveformError(f"expected {timing.periods} signs of 0 or 1, got {signs}")
+
+    # search from the MSB, keeping a bit while fo is still below the tone
+    code, steps = 0, []
+    for step, decided in enumerate(timing.decision_periods()):
+        tried = code | 1 << (timing.trials - 1 - step)
+        steps.append(tried)
+        if not signs[decided]:
+            code = tried
+
+    # one code down on a majority for above, else the code above on a majority for below
+    above = sum(signs[number] for number in timing.vote_periods(0)[1])
+    if above >= timing.majority and code > 0:
+        return steps + [code, code - 1], code - 1
+    if code == timing.top:
+        return steps + [code, code], code
+    below = sum(1 - signs[number] for number in timing.vote_periods(1)[1])
+    return steps + [code, code + 1], code + 1 if below >= timing.majority else code
+
+
+def expected_code(clock, steps, final, timing=Timing()):
+    if clock >= timing.done:
+        return final
+    starts = [timing.start] + timing.boundaries[:-1]
+    inside = [code for first, code in zip(starts, steps) if first <= clock]
+    return inside[-1] if inside else timing.first_code
+
+
+def counted_votes(wave, timing=Timing()):
+    """For each vote window, its code and the signs that it counts, or None when the code moves within it."""
+    _, edges, period, _ = calibration(wave)
+    signs = seen_signs(wave, timing)
     votes = []
     for window in range(timing.votes):
-        start = timing.trial * timing.trials + window * timing.vote
-        clocks = np.array([start + 1 + TONE_CLOCKS * pair for pair in range(1, timing.vote // TONE_CLOCKS)])
-        if len(clocks) == 0 or clocks[-1] > len(edges):
-            raise WaveformError(f"{wave['path']}: the record ends before the votes")
+        counted = timing.vote_periods(window)[1]
+        clocks = np.array([timing.strobe_clock(number) for number in counted])
         code = codes(wave, edges[clocks - 1] + period / 4)
         if np.any(code != code[0]):
             return None
-        votes.append((int(code[0]), [int(level) for level in levels(wave, "sign", edges[clocks - 1] + 0.75 * period)]))
+        votes.append((int(code[0]), [signs[number] for number in counted]))
     return votes
 
 
@@ -211,7 +300,7 @@ def steady_lock(wave, timing=Timing()):
     if votes is None:
         return False
     (first_code, first), (second_code, second) = votes[:2]
-    return (0 < final < TOP_CODE and first_code == final and second_code == final + 1
+    return (0 < final < timing.top and first_code == final and second_code == final + 1
             and not any(first) and all(second))
 
 
@@ -244,6 +333,69 @@ def check_convergence(wave, centres):
     return []
 
 
+def check_reference(wave, timing=Timing()):
+    """The code in every clock from release on equals the one that the seen signs give, exactly."""
+    _, edges, period, done_clock = calibration(wave)
+    if len(edges) < timing.done:
+        raise WaveformError(f"{wave['path']}: the record ends before clock {timing.done}")
+    steps, final = reference_codes(seen_signs(wave, timing), timing)
+    observed = codes(wave, edges + period / 4)
+    wrong = [(clock, int(code), expected_code(clock, steps, final, timing))
+             for clock, code in enumerate(observed, 1) if code != expected_code(clock, steps, final, timing)]
+    if not wrong:
+        return []
+    clock, code, wanted = wrong[0]
+    return [f"code {code} in clock {clock}, the seen signs give {wanted} ({len(wrong)} clocks differ)"]
+
+
+def check_auto_zero(wave, timing=Timing()):
+    """The first tone pulse is two clocks wide, and every counted decision's pair has its auto-zero after
+    the last code step and after reset release."""
+    release, edges, period, _ = calibration(wave)
+    failures = []
+    rises = crossings(wave, "tone")
+    falls = crossings(wave, "tone", rising=False)
+    rises = rises[rises > release]
+    if len(rises) == 0:
+        raise WaveformError(f"{wave['path']}: no tone after reset release")
+    falls = falls[falls > rises[0]]
+    width = (falls[0] - rises[0]) / period if len(falls) else None
+    if width is None or abs(width - 2) > 0.05:
+        failures.append(f"first tone pulse {'never ends' if width is None else f'{width:.2f} clocks wide'}")
+
+    az = levels(wave, "az", edges + period / 2)
+    counted = [(number, step) for step, number in enumerate(timing.decision_periods())]
+    counted += [(number, timing.trials + window) for window in range(timing.votes)
+                for number in timing.vote_periods(window)[1]]
+    starts = [timing.start] + timing.boundaries
+    for number, step in counted:
+        strobe = timing.strobe_clock(number)
+        before = [clock for clock in range(1, strobe) if az[clock - 1]]
+        if not before or before[-1] < starts[step]:
+            failures.append(f"the strobe in clock {strobe} is counted with no auto-zero since clock {starts[step]}")
+            break
+    return failures
+
+
+def check_planted(wave, first, second, step, timing=Timing()):
+    """The planted signs reached the logic, and the final code stands at its step from the search result."""
+    signs = seen_signs(wave, timing)
+    failures = []
+    for window, planted in enumerate([first, second]):
+        dropped, counted = timing.vote_periods(window)
+        seen = [signs[number] for number in [dropped] + counted]
+        if seen != planted:
+            failures.append(f"vote window {window + 1} saw {seen}, planted {planted}")
+    steps, _ = reference_codes(signs, timing)
+    searched = steps[timing.trials]
+    final = outcome(wave)[0]
+    if not 0 < searched < timing.top:
+        raise WaveformError(f"{wave['path']}: the search ended at {searched}, where a vote cannot step both ways")
+    if final != searched + step:
+        failures.append(f"ended at {final}, {final - searched:+d} from the search result {searched}, planted {step:+d}")
+    return failures
+
+
 def check_done_time(wave, timing=Timing()):
     _, delay, count = outcome(wave)
     if delay is None:
@@ -269,10 +421,11 @@ def check_bandwidth(wave, pins):
     return failures[:1] + ([f"and {len(failures) - 1} more clocks"] if len(failures) > 1 else [])
 
 
-def check_phases(wave):
-    """During calibration the tone is high in clocks 4m and 4m+1 after release, so it rises on each trial boundary,
-    the strobe in clock 4m+1 (it rises one clock after the tone) and the auto-zero in clock 4m+2 (it ends one clock
-    after the tone falls). Each is read early and late in the clock, and all three are low from CAL_DONE on."""
+def check_phases(wave, timing=Timing()):
+    """During calibration the tone is high in the first two clocks of every four from clock start, so it rises on
+    each trial boundary, the strobe in the second (one clock after the tone rises) and the auto-zero in the
+    third (one clock after the tone falls). Each is read early and late in the clock, and all three are low
+    from CAL_DONE on."""
     _, edges, period, done_clock = calibration(wave)
     failures = []
     for name, phases in [("tone", (0, 1)), ("strobe", (1,)), ("az", (2,))]:
@@ -281,7 +434,7 @@ def check_phases(wave):
             for index, level in enumerate(value):
                 number = index + 1
                 running = done_clock is None or number < done_clock
-                wanted = int(running and number % TONE_CLOCKS in phases)
+                wanted = int(running and number >= timing.start and (number - timing.start) % TONE_CLOCKS in phases)
                 if level != wanted:
                     failures.append(f"{name} {'high' if level else 'low'} {fraction:g} of the way through "
                                     f"clock {number}{'' if running else ' after CAL_DONE'}")
@@ -306,7 +459,7 @@ def check_code_steps(wave, timing=Timing()):
     _, edges, period, done_clock = calibration(wave)
     code = codes(wave, edges + period / 4)
     failures = []
-    first = code[:timing.trial - 1]
+    first = code[:timing.start + timing.trial - 1]
     if np.any(first != timing.first_code):
         failures.append(f"code {first[first != timing.first_code][0]} in the first trial, expected {timing.first_code}")
     for index in range(1, len(code)):
@@ -357,9 +510,29 @@ def check_restart(wave, clean_code, clean_delay):
 
 # decks and runs
 
-def deck(title, params, bw, reset=None, stop_us=RELEASE_US + CLOCK_US * Timing().done + AFTER_DONE_US):
+def planted_sources(planted, timing=Timing()):
+    """pwl sources that hold the logic's sign input at planted values, given by tone period, from a quarter
+    into each strobe's clock to a quarter into the next, after the latch has settled and past the edge on
+    which the logic takes it."""
+    if not planted:
+        return "Vforce force 0 0\nVplanted planted 0 0"
+    first_edge = np.ceil(RELEASE_US / CLOCK_US) * CLOCK_US
+    force, level = ["0 0"], ["0 0"]
+    for number, value in sorted(planted.items()):
+        begin = first_edge + (timing.strobe_clock(number) - 1 + 0.25) * CLOCK_US
+        for time, on in [(begin, 1), (begin + CLOCK_US, 0)]:
+            force += [f"{time:.4f}u {VDDD * (1 - on)}", f"{time + 0.0002:.4f}u {VDDD * on}"]
+            level += [f"{time:.4f}u {level[-1].split()[1]}", f"{time + 0.0002:.4f}u {VDDD * value if on else 0}"]
+    return f"Vforce force 0 pwl({' '.join(force)})\nVplanted planted 0 pwl({' '.join(level)})"
+
+
+def deck(title, params, bw, reset=None, stop_us=RELEASE_US + CLOCK_US * Timing().done + AFTER_DONE_US, planted=None):
     """The model calibrated by the logic, as in the model's calibration deck, writing the pins and outputs."""
     fixture = benchrun.logic(VDDD, RELEASE_US, bw, reset)
+    to_logic = "Ain [bw1 bw0 sign rst_n clk]"
+    if fixture.count(to_logic) != 1:
+        raise BenchError("the logic fixture's input bridge is not the one this bench rewires")
+    fixture = fixture.replace(to_logic, "Ain [bw1 bw0 seen rst_n clk]")
     nodes = " ".join(f"v({node})" for node in PINS + OUTPUTS)
     return f"""aurtune logic bench: {title}
 .include $ROOT/benches/fixture.spice
@@ -377,6 +550,9 @@ Xhp hp 0 outload
 * too many analog/event alternations. This leak breaks the tie and moves a held sample by under 1 nV.
 Rtie held 0 1e16
 {modelrun.tone(VDDD)}
+* the sign that the logic sees, the latch's own or a planted one while force is high
+Bseen seen 0 v=v(sign) + v(force) / {VDDD} * (v(planted) - v(sign))
+{planted_sources(planted or {})}
 {fixture}
 .options method=gear
 .control
@@ -393,6 +569,7 @@ wrdata wave.txt {nodes}
 
 
 def simulate(folder, title, params, bw=BW_CAL, reset=None, **options):
+    """One calibration; options go to the deck (stop_us, planted)."""
     title = f"{title}, " + (", ".join(f"{name} {value:.5g}" for name, value in params.items()) or "model defaults")
     benchrun.run_ngspice(deck(title, params, bw, reset, **options), folder, "calibration")
     return read_waveform(folder / "wave.txt")
@@ -450,23 +627,74 @@ def label_of(lock):
     return "lock_" + f"{lock:g}".replace("-", "m").replace(".", "p")
 
 
-def reset_test(folder):
-    """The Icarus reset test, as before: every output known in reset and for 200 clocks after it."""
+def icarus(folder, bench):
+    """Compile a testbench of tests/logic with the logic and run it; its printout, also kept in the folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/cal_ctrl.sv"),
-                    str(ROOT / "tests/logic/reset_tb.sv")], check=True)
-    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
-    (folder / "reset.log").write_text(run.stdout + run.stderr)
-    found = re.findall(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
+    image = folder / f"{bench}.vvp"
+    log = folder / f"{bench}.log"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/cal_ctrl.sv"),
+                            str(ROOT / f"tests/logic/{bench}.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        log.write_text(build.stdout + build.stderr)
+        raise BenchError(f"iverilog failed on {bench}; see {log}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp exited {run.returncode} on {bench}; see {log}")
+    return run.stdout
+
+
+def figure_of(text, name, bench):
+    found = re.findall(rf"^{name} = (\d+)$", text, re.M)
     if len(found) != 1:
-        raise BenchError(f"the reset test printed no single reset_unknowns; see {folder / 'reset.log'}")
+        raise BenchError(f"{bench} printed no single {name}")
     return int(found[0])
+
+
+def registers(source):
+    """Names assigned with <= inside the always_ff blocks of a SystemVerilog source."""
+    names = set()
+    for block in re.split(r"\balways_ff\b", re.sub(r"//[^\n]*", "", source))[1:]:
+        block = re.split(r"\b(?:always_comb|always|assign|endmodule)\b", block)[0]
+        names.update(re.findall(r"(?:^|[;)]|\bbegin\b|\belse\b)\s*(\w+)\s*(?:\[[^\]]*\])?\s*<=", block, re.M))
+    return names
+
+
+def reset_test(folder):
+    """Unknown registers and outputs of the logic in and after reset, in Icarus. A register of the RTL that the
+    test does not check counts as unknown."""
+    text = icarus(folder, "reset_tb")
+    unknowns = figure_of(text, "reset_unknowns", "the reset test")
+    for line in text.splitlines():
+        if line.startswith("unknown "):
+            print(f"reset test: {line}")
+    checked = re.findall(r"^checked:((?: [\w.]+)+)$", text, re.M)
+    found = registers((ROOT / "rtl/cal_ctrl.sv").read_text())
+    if len(checked) != 1 or not found:
+        raise BenchError("the reset test printed no list of checked registers, or the RTL shows none")
+    missing = sorted(found - set(checked[0].split()))
+    for name in missing:
+        print(f"reset test: register {name} is not checked")
+    print(f"reset test: {len(found)} registers, {figure_of(text, 'samples', 'the reset test')} samples")
+    return unknowns + len(missing)
+
+
+def sign_decoder_test(folder):
+    """The Icarus bench of the search and votes on planted signs; its failure lines."""
+    text = icarus(folder, "sign_decoder_tb")
+    failures = [line for line in text.splitlines() if line.startswith("FAIL")]
+    passed = [line for line in text.splitlines() if line.startswith("pass")]
+    if figure_of(text, "sign_decoder_failures", "the sign decoder bench") != len(failures) or not passed + failures:
+        raise BenchError("the sign decoder bench's count does not match its lines")
+    print(f"sign decoder bench: {len(passed)} cases passed, {len(failures)} failures")
+    return failures
 
 
 def judge_run(tally, label, wave, pins=BW_CAL, centres=None):
     if centres is not None:
         tally.judge(label, "convergence", check_convergence(wave, centres))
+    tally.judge(label, "reference", check_reference(wave))
+    tally.judge(label, "auto_zero", check_auto_zero(wave))
     tally.judge(label, "done_time", check_done_time(wave))
     tally.judge(label, "bandwidth", check_bandwidth(wave, pins))
     tally.judge(label, "phases", check_phases(wave))
@@ -480,20 +708,22 @@ def report(label, wave, nearest=None):
     near = "" if nearest is None else f", nearest {nearest}"
     votes = counted_votes(wave) if delay else None
     votes = "unread" if votes is None else " ".join(f"{code}:{''.join(map(str, signs))}" for code, signs in votes)
-    print(f"{label}: code {final}{near}, votes {votes}, {timing}")
+    search = "".join(str(seen_signs(wave)[number]) for number in Timing().decision_periods()) if delay else "unread"
+    print(f"{label}: code {final}{near}, search signs {search}, votes {votes}, {timing}")
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
-    unknowns = reset_test(folder / "reset")
+    unknowns = reset_test(folder / "icarus")
     for path in [COSIM, modelrun.OSDI]:
         if not path.is_file():
             raise BenchError(f"no {path}; run make cosim model")
     tally = Tally()
+    tally.judge("icarus", "sign_decoder", sign_decoder_test(folder / "icarus"))
 
     # convergence: the model as it is, then its centre moved over the code range by iu1
     steady, default = [], None
-    for lock in [None] + LOCKS:
+    for lock in [None] + LOCKS + BOUNDARY_LOCKS:
         label = "default" if lock is None else label_of(lock)
         run_folder = folder / label
         params, code = ({}, 62) if lock is None else placed(lock, run_folder)
@@ -506,6 +736,18 @@ def main():
         if steady_lock(wave):
             steady.append((abs(outcome(wave)[0] - 64), label, params, outcome(wave)))
         tally.tidy(run_folder)
+
+    # planted signs in the vote windows, the search on the model
+    params, _ = placed(PLANTED_LOCK, folder / "planted")
+    for label, (first, second, step) in PLANTED.items():
+        timing = Timing()
+        planted = dict(zip([timing.vote_periods(0)[0]] + timing.vote_periods(0)[1], first))
+        planted.update(zip([timing.vote_periods(1)[0]] + timing.vote_periods(1)[1], second))
+        wave = simulate(folder / label, label, params, planted=planted)
+        report(label, wave)
+        tally.judge(label, "planted", check_planted(wave, first, second, step))
+        judge_run(tally, label, wave)
+        tally.tidy(folder / label)
 
     # BW pins held at other settings through calibration
     for pins in BW_PINS:

@@ -1,6 +1,7 @@
 // Start-up calibration of the biquad centre frequency.
-// From reset release the tone runs at CLK/4 and a successive-approximation search sets one code bit
-// every 16 clocks, judging each trial on the detector pair that ends in its fourth tone period.
+// From the first clock after reset release the tone runs at CLK/4, a whole period at a time, and a
+// successive-approximation search sets one code bit every 16 clocks, judging each trial on the
+// detector pair that ends in its fourth tone period.
 // Two votes of four decisions follow, at the final code and at the code above, so that one wrong
 // decision in the search can still be undone in either direction.
 module cal_ctrl (
@@ -21,6 +22,7 @@ module cal_ctrl (
   localparam logic [7:0] SearchEnd = 8'd112;
   localparam logic [7:0] VoteLength = 8'd20;
   localparam logic [7:0] DoneCount = SearchEnd + 8'd2 * VoteLength;
+  localparam logic [2:0] Majority = 3'd3;
 
   logic [7:0] count;
   logic [1:0] sync;
@@ -57,6 +59,8 @@ module cal_ctrl (
   assign last_vote  = in_vote == 5'(VoteLength - 8'd1);
   assign votes_now  = votes + 3'(vote_ready && (first_vote ? above : !above));
 
+  // The count starts on the second clock edge after release, once cal is high, so the first tone
+  // period and the first trial get their whole four and sixteen clocks.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count      <= '0;
@@ -66,7 +70,7 @@ module cal_ctrl (
       no_step_up <= 1'b0;
       cal_done   <= 1'b0;
     end else if (!cal_done) begin
-      count <= count + 8'd1;
+      if (cal) count <= count + 8'd1;
 
       if (count < SearchEnd) begin
         if (count[3:0] == 4'd15) begin
@@ -80,7 +84,7 @@ module cal_ctrl (
         // step down on three votes for above, else try the code above
         if (first_vote && last_vote) begin
           no_step_up <= 1'b1;
-          if (votes_now >= 3'd3 && kept != 7'd0) begin
+          if (votes_now >= Majority && kept != 7'd0) begin
             kept  <= kept - 7'd1;
             trial <= kept - 7'd1;
           end else if (kept != 7'd127) begin
@@ -92,7 +96,7 @@ module cal_ctrl (
         // step up on three votes for below
         if (!first_vote && last_vote) begin
           cal_done <= 1'b1;
-          if (!no_step_up && votes_now >= 3'd3) kept <= kept + 7'd1;
+          if (!no_step_up && votes_now >= Majority) kept <= kept + 7'd1;
         end
       end
     end
@@ -100,7 +104,7 @@ module cal_ctrl (
 
   // tone at CLK/4, strobe in the clock after its rising edge, auto-zero in the clock after its falling edge
   logic [1:0] next_phase;
-  assign next_phase = 2'(count + 8'd1);
+  assign next_phase = 2'(cal ? count + 8'd1 : count);
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       tone   <= 1'b0;

@@ -25,5 +25,16 @@ def test_sign_decoder_leading_and_lagging(tmp_path):
     assert figure(out, "sign_decoder_failures") == 0, out
 
 
-def test_no_unknown_output_after_reset(tmp_path):
-    assert figure(run_icarus("reset_tb.sv", tmp_path), "reset_unknowns") == 0
+def test_sign_decoder_splits_every_vote(tmp_path):
+    out = run_icarus("sign_decoder_tb.sv", tmp_path)
+    for window in ["first", "second"]:
+        for split in ["2 to 2", "3 to 1", "1 to 3"]:
+            assert re.search(rf"^pass {window} vote {split}, ", out, re.M), out
+        assert re.search(rf"^pass {window} vote 2 to 2 with the dropped pair wrong", out, re.M), out
+
+
+def test_no_unknown_register_after_reset(tmp_path):
+    out = run_icarus("reset_tb.sv", tmp_path)
+    assert figure(out, "reset_unknowns") == 0, out
+    assert figure(out, "samples") > 300
+    assert re.search(r"^checked: count sync kept trial votes ", out, re.M)
