@@ -34,7 +34,8 @@ IU1_GUESS = 15.7e-9
 GUESS_LOCK = 62.0
 
 # Locks that put a trial code on the detector's threshold: the half-step centre at code - 0.5 is the
-# calibration-mode centre at the code itself. Near 64 and 60 the votes land on their thresholds too.
+# calibration-mode centre at the code itself. Where the search ends next to that code, its vote sits on
+# the threshold too.
 BOUNDARY_LOCKS = [63.5, 31.5, 95.5, 15.5, 47.5, 79.5, 111.5, 0.5, 126.5, 59.5, 60.5]
 
 # Signs planted on the logic's input in both vote windows, the dropped pair first and then the four
@@ -348,31 +349,41 @@ def check_reference(wave, timing=Timing()):
     return [f"code {code} in clock {clock}, the seen signs give {wanted} ({len(wrong)} clocks differ)"]
 
 
-def check_auto_zero(wave, timing=Timing()):
-    """The first tone pulse is two clocks wide, and every counted decision's pair has its auto-zero after
-    the last code step and after reset release."""
+def first_period(wave, timing=Timing()):
+    """Width of the first tone pulse after release in clocks (None if it never ends), and for each counted
+    pair the clock of its strobe, of the last auto-zero before it (None if none) and of its code step."""
     release, edges, period, _ = calibration(wave)
-    failures = []
     rises = crossings(wave, "tone")
-    falls = crossings(wave, "tone", rising=False)
     rises = rises[rises > release]
     if len(rises) == 0:
         raise WaveformError(f"{wave['path']}: no tone after reset release")
+    falls = crossings(wave, "tone", rising=False)
     falls = falls[falls > rises[0]]
-    width = (falls[0] - rises[0]) / period if len(falls) else None
-    if width is None or abs(width - 2) > 0.05:
-        failures.append(f"first tone pulse {'never ends' if width is None else f'{width:.2f} clocks wide'}")
+    width = float((falls[0] - rises[0]) / period) if len(falls) else None
 
     az = levels(wave, "az", edges + period / 2)
     counted = [(number, step) for step, number in enumerate(timing.decision_periods())]
     counted += [(number, timing.trials + window) for window in range(timing.votes)
                 for number in timing.vote_periods(window)[1]]
     starts = [timing.start] + timing.boundaries
+    pairs = []
     for number, step in counted:
         strobe = timing.strobe_clock(number)
         before = [clock for clock in range(1, strobe) if az[clock - 1]]
-        if not before or before[-1] < starts[step]:
-            failures.append(f"the strobe in clock {strobe} is counted with no auto-zero since clock {starts[step]}")
+        pairs.append((strobe, before[-1] if before else None, starts[step]))
+    return width, pairs
+
+
+def check_auto_zero(wave, timing=Timing()):
+    """The first tone pulse is two clocks wide, and every counted pair has its auto-zero after its code step,
+    which for the first trial is reset release."""
+    width, pairs = first_period(wave, timing)
+    failures = []
+    if width is None or abs(width - 2) > 0.05:
+        failures.append(f"first tone pulse {'never ends' if width is None else f'{width:.2f} clocks wide'}")
+    for strobe, auto_zero, step in pairs:
+        if auto_zero is None or auto_zero < step:
+            failures.append(f"the strobe in clock {strobe} is counted with no auto-zero since clock {step}")
             break
     return failures
 
@@ -733,6 +744,9 @@ def main():
         judge_run(tally, label, wave, centres=centres)
         if lock is None:
             default = (label, params, outcome(wave))
+            width, pairs = first_period(wave)
+            print(f"{label}: first tone pulse {width:.2f} clocks, first counted pair's auto-zero in clock "
+                  f"{pairs[0][1]} and strobe in clock {pairs[0][0]}")
         if steady_lock(wave):
             steady.append((abs(outcome(wave)[0] - 64), label, params, outcome(wave)))
         tally.tidy(run_folder)

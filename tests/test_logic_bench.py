@@ -277,3 +277,15 @@ def test_registers_ignore_comments_and_continuous_assignments():
     always_comb j = k;
     """
     assert logic.registers(source) == {"e", "g"}
+
+
+def test_first_period_of_the_clean_run():
+    width, pairs = logic.first_period(wave("clean"), SHORT)
+    assert width == pytest.approx(2.0, abs=0.01)
+    assert pairs[0] == (6, 3, 1)
+    assert pairs[3] == (30, 27, 25)
+
+
+def test_first_period_with_a_short_first_pulse():
+    width, _ = logic.first_period(wave("tone_short_first"), SHORT)
+    assert width == pytest.approx(1.0, abs=0.01)
