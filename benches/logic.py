@@ -350,15 +350,13 @@ def check_reference(wave, timing=Timing()):
 
 
 def first_period(wave, timing=Timing()):
-    """Width of the first tone pulse after release in clocks (None if it never ends), and for each counted
-    pair the clock of its strobe, of the last auto-zero before it (None if none) and of its code step."""
+    """Width of the first tone pulse after release in clocks (None if it never starts or ends), and for each
+    counted pair the clock of its strobe, of the last auto-zero before it (None if none) and of its code step."""
     release, edges, period, _ = calibration(wave)
     rises = crossings(wave, "tone")
     rises = rises[rises > release]
-    if len(rises) == 0:
-        raise WaveformError(f"{wave['path']}: no tone after reset release")
     falls = crossings(wave, "tone", rising=False)
-    falls = falls[falls > rises[0]]
+    falls = falls[falls > rises[0]] if len(rises) else []
     width = float((falls[0] - rises[0]) / period) if len(falls) else None
 
     az = levels(wave, "az", edges + period / 2)
@@ -380,7 +378,7 @@ def check_auto_zero(wave, timing=Timing()):
     width, pairs = first_period(wave, timing)
     failures = []
     if width is None or abs(width - 2) > 0.05:
-        failures.append(f"first tone pulse {'never ends' if width is None else f'{width:.2f} clocks wide'}")
+        failures.append(f"first tone pulse {'missing or unended' if width is None else f'{width:.2f} clocks wide'}")
     for strobe, auto_zero, step in pairs:
         if auto_zero is None or auto_zero < step:
             failures.append(f"the strobe in clock {strobe} is counted with no auto-zero since clock {step}")
@@ -401,7 +399,7 @@ def check_planted(wave, first, second, step, timing=Timing()):
     searched = steps[timing.trials]
     final = outcome(wave)[0]
     if not 0 < searched < timing.top:
-        raise WaveformError(f"{wave['path']}: the search ended at {searched}, where a vote cannot step both ways")
+        return failures + [f"the search ended at {searched}, where the planted votes cannot show their step"]
     if final != searched + step:
         failures.append(f"ended at {final}, {final - searched:+d} from the search result {searched}, planted {step:+d}")
     return failures

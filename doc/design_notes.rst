@@ -375,3 +375,94 @@ The cccii bench ran its bias block in start-up hold
    real dac. ib_dac now goes into a copy of the dac's reference diode, ``hold`` reads 0 and vref
    1.411, 1.191 and 1.637 V (``signoff sim signoff/aurtune.toml cccii``, 2026-12-25). The cell bench
    of ``signoff/cccii.toml`` takes the new vref at tt and ss_cold.
+
+Calibration logic and its checks
+--------------------------------
+
+The logic starts the tone with the first clock after reset release. Its count waits one clock, until
+``cal`` is high, so the first tone pulse is two clocks wide like every other and the first trial has
+its sixteen clocks. Each bit is decided on the pair whose auto-zero falls in the third tone period of
+its trial and whose strobe falls in the fourth. The strobe in clock 2 comes before any auto-zero, and
+no vote or decision counts it. Clock k is the one that starts at the k-th rising edge after release.
+
+=========================================  ==========================================
+Event                                      Clocks after reset release
+=========================================  ==========================================
+tone high                                  4m+1 and 4m+2
+strobe                                     4m+2
+auto-zero                                  4m+3
+trial j (j = 0 to 6)                       16j+1 to 16j+16
+decision of trial j                        auto-zero in 16j+11, strobe in 16j+14
+first vote, at the search result           113 to 132, strobe 114 dropped, 118 to 130 counted
+second vote                                133 to 152, strobe 134 dropped, 138 to 150 counted
+CAL_DONE high                              from 153
+=========================================  ==========================================
+
+A vote steps on three of its four counted decisions. The first vote steps one code down on three
+for above (never below 0), and otherwise the second vote tries the code above (never above 127) and
+steps up on three for below. After a step down the second vote runs at the new code and cannot step.
+
+The first tone pulse was one clock wide
+   The count ran from the first clock edge after release while the tone register decoded the count's
+   next value, so the first tone period began half way through and its strobe came before any
+   auto-zero (design review, finding 24). The count now starts on the second edge. CAL_DONE moved
+   from clock 152 to 153. The ``whole`` run at tt reads code 61, +0.357% and CAL_DONE 19.00 µs
+   after release, on the schematic (``signoff sim signoff/aurtune.toml whole --corner tt``,
+   2026-12-25). The flow's worst setup slack is 4.71 ns at the slow corner and its worst hold slack
+   0.137 ns at the fast corner, with no routing violation (``make flow``, 2026-12-25).
+
+The reset test missed an unknown vote counter
+   It looked only at the outputs, and with the vote counter out of reset the unknown reached them only
+   through an ``if``, which Icarus takes as false (design review, finding 23). The test now applies
+   ``$isunknown`` to every register and output in reset, for 120 clocks after release, in a second
+   reset during the first vote and for 200 clocks after it. The bench finds the registers of the RTL
+   by their non-blocking assignments and counts any that the test does not name as unknown.
+
+The logic bench could not see the votes
+   With one code of tolerance, a vote threshold of 2 and a counted dropped pair both passed (design
+   review, finding 22). The bench now reads the sign that the logic saw in every tone period (the node
+   ``seen`` ahead of its input bridge) and runs the search and the votes on those signs in its own
+   Python reference. The code in every clock from release on must equal the reference's exactly. The
+   convergence check against the model's nearest code keeps its one code, because the model's lock
+   sits about half a code high.
+
+The bench's cases, from ``signoff sim signoff/aurtune.toml logic --corner tt`` on 2026-12-25 (the
+model around the logic in d_cosim, and Icarus):
+
+=============================================  ===============================================
+Cases                                          What they show
+=============================================  ===============================================
+default and 20 locks over the range            convergence within one code, exact codes
+11 locks at code − 0.5 (63.5, 31.5, 95.5 ...)  a trial code on the detector's threshold; 63.5,
+                                               95.5 and 47.5 gave 2 to 2 votes, 31.5, 59.5,
+                                               79.5 and 111.5 gave 3 to 1 or 1 to 3
+6 runs with signs planted in the votes         2 to 2, 3 to 1 and 1 to 3 in each window, with
+                                               the dropped pair on the losing side of each 2 to 2
+BW pins 00, 10, 11 and 4 resets                bandwidth, restart on the clean run's code
+sign decoder bench (Icarus, 19 cases)          leading and lagging tone, wrong search decisions,
+                                               split votes and wrong dropped pairs in both
+                                               windows, each with its expected code
+reset test (Icarus)                            every register and output known
+=============================================  ===============================================
+
+The planted signs drive ``seen`` in place of the latch output from a quarter into the strobe's
+clock to a quarter into the next. The search in those runs is the model's own, and a run whose search
+ends at 0 or 127 counts as a failure, because its votes could not step both ways.
+
+Planted faults, each shown with the patched logic bench on 2026-12-25:
+
+================================  ============  ==============================================
+Patch                             Row           Caught by
+================================  ============  ==============================================
+``search_trial_stale``            logic_bench   the decoder bench and every model run
+``vote_majority_two``             logic_bench   8 failed checks: the decoder bench (four 2 to 2
+                                                cases), the two 2 to 2 planted runs, and locks
+                                                63.5, 95.5 and 47.5
+``vote_dropped_pair_counted``     logic_bench   8 failed checks: the decoder bench (the two
+                                                cases with a wrong dropped pair) and the same
+                                                model runs
+``vote_counter_not_reset``        logic_reset   ``votes`` unknown from the first sample in reset
+================================  ============  ==============================================
+
+With the vote counter out of reset the logic bench itself passes, because Verilator starts every
+register at zero.
