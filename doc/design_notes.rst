@@ -449,12 +449,14 @@ The planted signs drive ``seen`` in place of the latch output from a quarter int
 clock to a quarter into the next. The search in those runs is the model's own, and a run whose search
 ends at 0 or 127 counts as a failure, because its votes could not step both ways.
 
-Planted faults, each shown with the patched logic bench on 2026-12-25:
+Planted faults, each applied to a copy of the project, with ``make cosim`` and then ``signoff run
+signoff/aurtune.toml --only =spec --items=ROW`` on 2026-12-25 (the clean worktree passes both rows):
 
 ================================  ============  ==============================================
 Patch                             Row           Caught by
 ================================  ============  ==============================================
-``search_trial_stale``            logic_bench   the decoder bench and every model run
+``search_trial_stale``            logic_bench   77 failed checks: the decoder bench and every
+                                                model run but the three that end at 127
 ``vote_majority_two``             logic_bench   8 failed checks: the decoder bench (four 2 to 2
                                                 cases), the two 2 to 2 planted runs, and locks
                                                 63.5, 95.5 and 47.5
