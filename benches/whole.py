@@ -10,7 +10,9 @@ import benchrun
 import measure
 from benchrun import CODE_BITS, COSIM, BenchError
 
-RELEASE_US = 2.0
+# Reset is released 50 ns after a clock edge, so the release never races the edge.
+RELEASE_US = 2.05
+CLOCK_US = 0.125
 STOP_US = 24.0
 POWER_FROM_US = 22.0
 AVERAGES_UA = [-2.0, 0.0, 2.0]
@@ -86,7 +88,8 @@ def write_trajectory(folder, vddd):
 
     data = measure.read_columns(folder / "trajectory.txt", 16)
     time = data[:, 0]
-    periods = np.arange(RELEASE_US * 1e-6 + 62.5e-9, STOP_US * 1e-6, 125e-9)
+    first_edge_us = np.ceil(RELEASE_US / CLOCK_US) * CLOCK_US
+    periods = np.arange((first_edge_us + CLOCK_US / 2) * 1e-6, STOP_US * 1e-6, CLOCK_US * 1e-6)
     done = np.interp(periods, time, data[:, 1]) > vddd / 2
     code = sum((np.interp(periods, time, data[:, 3 + 2 * bit]) > vddd / 2).astype(int) << bit for bit in range(7))
     with open(folder / "trajectory.csv", "w") as handle:

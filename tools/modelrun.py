@@ -80,7 +80,7 @@ Btone 0 n1 i={amplitude_ua}e-6 * (2 * v(tone) / {vddd} - 1) * v(cal) / {vddd}
 """
 
 
-def calibration_deck(params, vddd, release_us=2.0, stop_us=22.0, bw=1, average_ua=0.0, pd_tone_ua=0.0,
+def calibration_deck(params, vddd, release_us=2.05, stop_us=22.0, bw=1, average_ua=0.0, pd_tone_ua=0.0,
                      tone_ua=1.5, delay_ns=SAMPLE_DELAY_NS, fall_ns=None, store_lag_ns=STORE_LAG_NS,
                      compare_lag_ns=COMPARE_LAG_NS, temp=27.0, extra=""):
     """The model calibrated by the logic from reset release; prints cal_time_us and the code pin levels."""
