@@ -105,18 +105,24 @@ yet stand in `signoff/pending` with their reasons, and while any stands the verd
 On a machine with ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout (with its Python module), the IHP
 SG13G2 PDK under `$PDK_ROOT` and `signoff`, two commands do the whole set-up from a fresh clone.
-Each installs the Python packages of `requirements.txt`, builds the gm/ID tables, the Verilator
-model of the logic, the Verilog-A model and the cccii layout, and then:
+Each makes a virtual environment under `build/venv` with the Python packages of `requirements.txt`
+(the system's own python3 may be externally managed), builds the gm/ID tables, the Verilator model
+of the logic, the Verilog-A model, the cccii layout and its netlist with the well junctions
+(`make wells`), and then:
 
 | Command | Does |
 |---|---|
 | `make whole` | calibrates the whole circuit at tt and prints the code, the centre error, the calibration time and the power |
 | `make test` | runs the tests of the measurement code, the rule script, the model fit, the flow's report reading, the area estimate and the logic |
 
-`.ci/run` runs `make test`, `make rules` (our own measure of two kit rules on the cccii GDS) and
-then `signoff run` on every configuration in `signoff/`: `aurtune.toml` for the whole design and
+`.ci/run` runs `make test`, `make rules` (our own measure of two kit rules on the cccii GDS),
+`make pair` (two abutted cccii cells, side by side, mirrored and stacked, through the kit's DRC deck
+and our own measure of the well spacing) and then `signoff run` on every configuration in
+`signoff/`: `aurtune.toml` for the whole design and
 `cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. On a clean clone of commit 28d985c it took 31 minutes on 8 cores, the planted faults included.
-Benches that hold no row are skipped by `signoff run`. Run one with `signoff sim signoff/aurtune.toml cccii --corner tt`.
+Benches that hold no row are skipped by `signoff run`. Run one with
+`signoff sim signoff/aurtune.toml cccii --corner tt`, after `export PATH=$PWD/build/venv/bin:$PATH`,
+because the benches call python3.
 
 Longer runs are make targets outside CI, whose results are kept in the design review and the
 datasheet:
