@@ -177,7 +177,16 @@ set num_threads=1
 """
 
 
-def cell_runs(settings, bias, folder):
+def x_capacitance(settings):
+    """Grounded capacitance on the cccii's X in the netlist under test, mostly the loop pair's well."""
+    try:
+        text = Path(settings["netlist"]).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
+    return modelfit.node_capacitance(text, "cccii", "x")
+
+
+def cell_runs(settings, bias, folder, cx):
     """The model's quantities of the cccii at each of CELL_CURRENTS."""
     values = benchrun.figures(benchrun.run_ngspice(cell_deck(settings, bias, CELL_CURRENTS), folder, "cell"))
     quantities = []
@@ -190,7 +199,8 @@ def cell_runs(settings, bias, folder):
                     response[label][name] = complex(real, imaginary)
         dc = dict(zip(["iy", "iz", "plus", "minus"],
                       need(values, [f"{name}{index}" for name in ["iy_dc", "iz_dc", "gx_plus", "gx_minus"]], "cell")))
-        quantities.append(modelfit.cell_quantities(current, response["lo"], response["fo"], FO_HZ, dict(dc, share=SKEW_SHARE)))
+        quantities.append(modelfit.cell_quantities(current, response["lo"], response["fo"], FO_HZ, dict(dc, share=SKEW_SHARE),
+                                                   cx))
     return quantities
 
 
@@ -334,11 +344,12 @@ def run():
 
     # block runs and the fit
     dac, bias, misses = dac_parameters(dac_runs(settings, folder / "dac"))
-    quantities = cell_runs(settings, bias, folder / "cell")
+    cx = x_capacitance(settings)
+    quantities = cell_runs(settings, bias, folder / "cell", cx)
     write_quantities(folder / "cell" / "quantities.csv", quantities)
     fitted = [(current, entry) for current, entry in zip(CELL_CURRENTS, quantities) if FIT_RANGE[0] <= current <= FIT_RANGE[1]]
     cell = modelfit.cell_parameters([current for current, _ in fitted], [entry for _, entry in fitted])
-    params = dict(dac, **cell, **capacitor_runs(settings, folder / "caps"), tfit=temp)
+    params = dict(dac, **cell, **capacitor_runs(settings, folder / "caps"), cx=cx, tfit=temp)
     rise_ns, fall_ns, store_lag_ns, compare_lag_ns = detector_run(settings, bias, folder / "detector")
     detector = {"delay_ns": rise_ns, "fall_ns": fall_ns, "store_lag_ns": store_lag_ns, "compare_lag_ns": compare_lag_ns}
     # kept for the long records (make records), which run on this corner's fit

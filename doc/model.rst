@@ -39,16 +39,18 @@ Io2 at ss_cold to +2.1% at ff_hot), which N2 can only balance through c1's X. At
 0.195 µA through the X of c1 and c4 and lowers their Rx by 2.9%. With the skew set to zero the model's
 fo at ff_hot falls by 1.4%.
 
-The X terminal looks inductive at 2 MHz (its susceptance is negative, about −12 fF at 2 µA), because
-the follower's output impedance rises with frequency. The model carries that as the lag tx on Ix
-rather than as a negative capacitance, which would make nx unstable in a transient.
+The X terminal holds two things at 2 MHz. The follower's output impedance rises with frequency, so
+the cell itself looks inductive, and the model carries that as the lag tx on Ix rather than as a
+negative capacitance, which would make nx unstable in a transient. The well of the loop pair's X-side
+device (M4) sits on X as well, about 18 fF to the substrate, and the model carries it as the grounded
+capacitance cx on every X node. Read as one lag, the two give a negative tx at low currents.
 
 The nodes are::
 
-   N1:  Ix1 + Ix4 + Iz2 + Iy5 + s·cap1·V1 = highpass output (after done)
+   N1:  Ix1 + Ix4 + Iz2 + Iy5 + s·(cap1 + 2·cx)·V1 = highpass output (after done)
    N2:  Iz1 + Iy2 + s·cap2·V2 = 0
-   NX:  Ix2 + Ix3 + s·cnx·Vx = 0
-   N3:  Ix5 + s·cap3·V3 = 0
+   NX:  Ix2 + Ix3 + s·(cnx + 2·cx)·Vx = 0
+   N3:  Ix5 + s·(cap3 + cx)·V3 = 0
 
 with c1 and c4 between N1 and vref, c2 from N2 (Y) to NX (X) into N1 (Z), c3 from vref to NX into LP,
 and c5 from N1 to N3 into HP. The code law is::
@@ -77,7 +79,8 @@ io5, io_in, vref        dac run: ``ib_c5`` and ``ib_in`` into the io pins of the
 rx0, rx1, rx2           cell run: X conductance at 1 kHz
 skew0 to skew2          cell run: X conductance with 0.1·Io of DC current into X and out of it
 alpha, alpha1           cell run: Z current over X voltage at 1 kHz, times Rx
-tx, px                  cell run: X susceptance at 2 MHz, tx = −B/(ω·G)
+tx, px                  cell run: X susceptance at 2 MHz less that of cx, tx = (cx − B/ω)/G
+cx                      the netlist under test: capacitors from the cccii's X to vss (well and wiring)
 txz, pxz                cell run: phase of the Z current over the X voltage at 2 MHz, less tx
 tyx, pyx                cell run: phase of the X current over the Y voltage at 2 MHz (X held), less tx
 ky, kyx                 cell run: Y current over the Y and the X voltage at 1 kHz, times Rx

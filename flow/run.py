@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,11 +158,13 @@ def read_report(path):
 
 
 def run_flow(work):
-    env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), TMPDIR=str(work / "tmp"))
+    # ABC hangs on a long TMPDIR where TERM is unset or dumb, so its temporary files go to a short
+    # folder under /tmp whatever the caller's environment.
+    scratch = tempfile.mkdtemp(prefix="flow", dir="/tmp")
+    env = dict(os.environ, FLOW_HOME=str(FLOW_HOME), TMPDIR=scratch)
     # A caller's make -j must not reach the flow, which is held to two cores.
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
         env.pop(name, None)
-    (work / "tmp").mkdir(parents=True)
     command = [
         "make", "-f", str(FLOW_HOME / "Makefile"),
         f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
@@ -169,7 +172,10 @@ def run_flow(work):
         f"NUM_CORES={CORES}",
         "finish",
     ]
-    run_logged(command, work / "make.log", work, env)
+    try:
+        run_logged(command, work / "make.log", work, env)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
 
 
 def time_corner(corner, results, sta_dir):

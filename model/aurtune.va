@@ -60,6 +60,8 @@ module aurtune_biquad(iin, n1, lp, bp, hp, c0, c1, c2, c3, c4, c5, c6, bw0, bw1,
   parameter real cy1 = 6.28e-15;
   parameter real cyx = -43.4e-15;
   parameter real cz = 9.39e-15 from [0:inf);
+  // grounded capacitance on X, the well of the loop pair's X-side device
+  parameter real cx = 0 from [0:inf);
 
   // integrating capacitors and the nx wire, wire loads included
   parameter real cap1 = 35.54e-12 from (0:inf);
@@ -161,12 +163,12 @@ module aurtune_biquad(iin, n1, lp, bp, hp, c0, c1, c2, c3, c4, c5, c6, bw0, bw1,
     I(zin) <+ V(zin) - law(io_in, alpha, alpha1, 0) * V(xin) + ddt(lag(io_in, txz, pxz) * V(zin));
 
     // input cell and highpass, into n1 only after calibration
-    I(iin) <+ 1e-6 * V(xin);
+    I(iin) <+ 1e-6 * V(xin) + ddt(cx * V(iin));
     I(hpass) <+ V(hpass) - V(zin) + ddt(V(hpass) / (2 * `M_PI * fhp));
     I(n1) <+ -1e-6 * `LEVEL(V(done)) * (V(zin) - (1 - leak) * V(hpass));
 
     // n1: C1, X of c1 and c4, Z of c2, Y of c5
-    I(n1) <+ 1e-6 * (V(x1) + V(x4) + V(z2)) + ddt(cap1 * V(n1));
+    I(n1) <+ 1e-6 * (V(x1) + V(x4) + V(z2)) + ddt((cap1 + 2 * cx) * V(n1));
     I(n1) <+ law(io2, zoff0, zoff1, 0) * io2 + (V(n1) - vref) * io2 / vearly + ddt(cz * V(n1));
     I(n1) <+ law(io5, yoff0, yoff1, yoff2) * io5 + (ky * (V(n1) - vref) + kyx * (V(n3) - vref)) * io5 / r5;
     I(n1) <+ ddt(max(law(io5, cy, cy1, 0), 0) * V(n1) + cyx * V(n3));
@@ -178,8 +180,8 @@ module aurtune_biquad(iin, n1, lp, bp, hp, c0, c1, c2, c3, c4, c5, c6, bw0, bw1,
     I(n2) <+ ddt(max(law(io2, cy, cy1, 0), 0) * V(n2) + cyx * V(nx));
 
     // nx and n3
-    I(nx) <+ 1e-6 * (V(x2) + V(x3)) + ddt(cnx * V(nx));
-    I(n3) <+ 1e-6 * V(x5) + ddt(cap3 * V(n3));
+    I(nx) <+ 1e-6 * (V(x2) + V(x3)) + ddt((cnx + 2 * cx) * V(nx));
+    I(n3) <+ 1e-6 * V(x5) + ddt((cap3 + cx) * V(n3));
 
     // outputs, current into the Z terminals
     I(lp) <+ 1e-6 * V(z3) + law(io3, zoff0, zoff1, 0) * io3 + (V(lp) - vref) * io3 / vearly + ddt(cz * V(lp));

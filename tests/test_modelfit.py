@@ -248,6 +248,31 @@ def test_cell_quantities_known_answer():
         assert got[name] == pytest.approx(CELL[name], rel=1e-3), name
 
 
+def test_cell_quantities_take_the_x_capacitance_out_of_the_lag():
+    current = 0.25e-6
+    cx = 18e-15
+    fo = admittances(current, CELL, FO)
+    fo["yx"] += 2j * math.pi * FO * cx
+    low = admittances(current, CELL, 1e3)
+    got = modelfit.cell_quantities(current, low, fo, FO, dc_of(current, CELL), cx)
+    assert got["tx"] == pytest.approx(CELL["tx"], rel=0.02)
+    # read as a lag alone, the well's 18 fF turns the X lag negative
+    assert modelfit.cell_quantities(current, low, fo, FO, dc_of(current, CELL))["tx"] < 0
+
+
+def test_node_capacitance_sums_grounded_capacitors_in_either_order():
+    text = (CASES / "model_x_capacitance.spice").read_text()
+    assert modelfit.node_capacitance(text, "cccii", "x") == pytest.approx(1.5e-15 + 2e-15 + 1.8233e-14, rel=1e-9)
+    assert modelfit.node_capacitance(text, "cccii", "y") == pytest.approx(14e-15, rel=1e-9)
+    assert modelfit.node_capacitance(text, "cccii", "z") == 0.0
+
+
+@pytest.mark.parametrize("name", ["broken", "missing"])
+def test_node_capacitance_rejects(name):
+    with pytest.raises(FitError):
+        modelfit.node_capacitance((CASES / "model_x_capacitance.spice").read_text(), name, "x")
+
+
 def test_cell_quantities_see_swapped_dc_currents():
     current = 2e-6
     dc = dc_of(current, CELL)

@@ -170,14 +170,32 @@ def subcircuit_capacitors(text, name, ground="vss"):
     return units, fixed
 
 
-def cell_quantities(current, low, fo, frequency, dc):
+def node_capacitance(text, name, node, ground="vss"):
+    """Sum of the plain capacitors between one node of a subcircuit and ground, in either order."""
+    body = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise FitError(f"no subcircuit {name}")
+    total = 0.0
+    for line in body.group(0).splitlines()[1:-1]:
+        fields = line.split(";")[0].split("$")[0].split()
+        if not fields or not fields[0].lower().startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise FitError(f"{fields[0]} has no value")
+        if {fields[1].lower(), fields[2].lower()} == {node, ground}:
+            total += spice_number(fields[3])
+    return total
+
+
+def cell_quantities(current, low, fo, frequency, dc, cx=0.0):
     """The model's quantities of one cccii at one Io from its operating point and AC runs.
 
     low and fo hold admittances at a low frequency and at fo: yx (X current over X voltage, Y held), zx (Z
     current over X voltage), yyx (Y current over X voltage), yy and xy (Y and X current over Y voltage, X
     held) and zz (Z current over Z voltage). dc holds the Y and Z currents with no X current (iy, iz) and the
     low-frequency X conductance with share*Io of DC current into X (plus) and out of it (minus). Currents
-    are into the cell.
+    are into the cell. cx is the grounded capacitance on X (the loop pair's well), which the model
+    carries on its own.
     """
     omega = 2 * math.pi * frequency
     conductance = low["yx"].real
@@ -185,9 +203,10 @@ def cell_quantities(current, low, fo, frequency, dc):
         raise FitError(f"X conductance {conductance} at {current} A is not positive")
     if not (0 < dc["share"] < 1 and dc["plus"] > 0 and dc["minus"] > 0):
         raise FitError(f"X conductance with DC current at {current} A is not positive")
-    # The X admittance at fo is taken as an inductive lag, tx = -Im(Y)/(omega*G). The other lags are
-    # read with X voltage-driven, so they carry that lag too and lose it here.
-    x_lag = -fo["yx"].imag / omega / conductance
+    # Less its grounded capacitance, the X admittance at fo is taken as an inductive lag,
+    # tx = (cx - Im(Y)/omega)/G. The other lags are read with X voltage-driven, so they carry that lag
+    # too and lose it here.
+    x_lag = (cx - fo["yx"].imag / omega) / conductance
     return {
         "rx_io": current / conductance,
         "skew": (dc["plus"] - dc["minus"]) / (2 * dc["share"] * conductance),
