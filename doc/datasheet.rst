@@ -14,6 +14,9 @@ and highpass outputs. Every cell is a mixed translinear conveyor (an npn13G2 pai
 weak-inversion PMOS pair in the loop), so its X resistance falls as 1/Io and one 7-bit current DAC
 moves the centre without moving Q. A 2-bit pin sets the bandwidth.
 
+This issue of the datasheet is dated 2026-12-25. Each figure names the run that made it, and
+whether it comes from the model, the schematic or the extracted cccii.
+
 Block diagram
 -------------
 
@@ -74,11 +77,12 @@ Calibration
 -----------
 
 Calibration starts on the rising edge of RST_N and needs no action from the host. While RST_N is
-low the filter's input is steered to a dump node and the code sits at 64. From reset release the
-logic runs as follows, in clocks of CLK:
+low the filter's input is steered to a dump node and the code sits at 64. The first clock edge
+after reset release raises the calibration mode, and from the next one the logic runs as follows, in
+clocks of CLK:
 
-1. A ±1.5 µA square tone at CLK/4 (2.00 MHz) is injected into the filter, and the lowpass output
-   is steered into a 10 kΩ resistor that the detector reads.
+1. A ±1.5 µA square tone at CLK/4 (2.00 MHz), whole periods from the first, is injected into the
+   filter, and the lowpass output is steered into a 10 kΩ resistor that the detector reads.
 2. Seven trials of 16 clocks (four tone periods) set the code from the MSB down. Each trial is
    judged on the detector pair that ends in its fourth tone period: an auto-zero sample one clock
    after the tone's falling edge and a latched comparison one clock after the next rising edge. A
@@ -89,7 +93,8 @@ logic runs as follows, in clocks of CLK:
    "above". Otherwise the second is taken at the code above, which is kept when three or four
    decisions there read "below". So one wrong decision in the search can still be undone in either
    direction.
-4. CAL_DONE rises 152 clocks (18.88 µs at 8 MHz) after reset release. The DAC then adds half an
+4. CAL_DONE rises on the 153rd clock edge after reset release (19.1 µs at 8 MHz when the release
+   falls mid-period). The DAC then adds half an
    LSB, the BW pins take effect, the tone and detector power down, and the photodiode current is
    steered onto the filter.
 
@@ -99,7 +104,7 @@ move the lock point. A reset during calibration restarts it from the MSB trial.
 Results
 -------
 
-Figures marked CI come from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 28d985c on 2026-12-25. The cccii cell is
+Figures marked CI come from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 6b9243a on 2026-12-25. The cccii cell is
 drawn and its extracted netlist stands in all six positions, every other block is simulated from its
 schematic with estimated wire loads, and the logic acts through d_cosim. A limit is the
 specification's unless marked as the project's own.
@@ -115,89 +120,102 @@ specification's unless marked as the project's own.
      - Bench
    * - Centre error after calibration, worst of −2, 0, +2 µA average
      - ±3%
-     - +0.36%
-     - +0.70%
-     - −0.36%
+     - −0.40%
+     - +0.60%
+     - −0.25%
      - whole
    * - Calibrated code
      -
      - 61
-     - 55
-     - 61
+     - 56
+     - 62
      - whole
    * - Calibration time after reset release
      - 20 µs
-     - 18.88 µs
-     - 18.88 µs
-     - 18.88 µs
+     - 19.08 µs
+     - 19.08 µs
+     - 19.08 µs
      - whole
    * - Supply power of both supplies, calibrated
      - 2.6 mW at tt
      - 1.11 mW
      - 0.97 mW
-     - 1.24 mW
+     - 1.25 mW
      - whole
    * - Q at codes 0, 64 and 127, BW = 01
      - 1.6 to 2.4
-     - 1.97, 2.00, 2.02
-     - 1.97, 2.02, 2.05
-     - 1.96, 1.98, 2.00
+     - 1.94, 1.97, 2.00
+     - 1.94, 1.99, 2.02
+     - 1.94, 1.96, 1.98
+     - q
+   * - Q under mismatch, 20 samples at codes 0, 64 and 127 (own row)
+     - 1.6 to 2.4
+     - 1.73 to 2.20
+     -
+     -
      - q
    * - Step response at BW = 00, late over early ringing
      - 0.1
-     - 0.0079
-     - 0.0071
-     - 0.0066
+     - 0.0076
+     - 0.0067
+     - 0.0062
      - step
    * - THD at 0.5 µA peak at fo
      - 2%
-     - 1.37%
-     - 1.65%
-     - 1.22%
+     - 1.36%
+     - 1.62%
+     - 1.20%
      - thd
    * - THD at 1 µA peak at fo (stretch, missed)
      - 1%
-     - 2.73%
-     - 3.28%
-     - 2.44%
+     - 2.71%
+     - 3.24%
+     - 2.40%
      - thd
    * - Centre error under mismatch, 20 samples, worst of −2, 0, +2 µA
      - ±3%
-     - −0.87% to +0.54%
+     - −0.51% to +0.48%
      -
      -
      - mismatch
-   * - Model against transistors on calibrated fo
+   * - Model against transistors on calibrated fo, each at its own code
      - ±2%
-     - +0.12%
-     - +0.22%
-     - +0.08%
+     - +0.16%
+     - +0.28%
+     - −0.59%
      - model
-   * - Model's calibrated code
+   * - Model's code and the transistor replay's code
      -
-     - 61
-     - 54
-     - 62
+     - 61, 61
+     - 56, 56
+     - 61, 62
      - model
+   * - Model's code law against the dac (own row)
+     - 0.5 LSB
+     - 0.013 LSB
+     - 0.020 LSB
+     - 0.022 LSB
+     - model_law
    * - Largest npn13G2 VCE over the run (own row)
      - 1.5 V
-     - 0.846 V
-     - 1.357 V
-     - 0.927 V
+     - 0.844 V
+     - 1.355 V
+     - 0.965 V
      - whole
    * - N1, N2 from their operating point at reset release (own rows)
      - 20 mV
-     - 2.9, 1.8 mV
-     - 7.3, 4.0 mV
-     - 1.9, 6.9 mV
+     - 2.8, 1.8 mV
+     - 7.7, 9.0 mV
+     - 1.8, 6.2 mV
      - startup
 
 All figures in the table come from transistors with the extracted cccii and schematic blocks, except
-the two model rows, which compare the model (fitted at the corner) with the same transistors. The
+the model rows, which compare the model (fitted at the corner) with the same transistors. The
 mismatch row replays the calibration on each sample's own core (README, section 'Results'). The logic
-passes its own bench (165 checks, 0 failures, ``logic``) and its Icarus reset test (0 unknown
-outputs). Routed by the kit's OpenROAD flow, it meets timing at the slow and fast corners with a 5%
-derate (worst setup slack 4.72 ns, worst hold slack 0.141 ns) with no routing violation (``flow``).
+passes its own bench (358 checks, 0 failures, ``logic``) and its Icarus reset test (0 unknown
+registers or outputs). Routed by the kit's OpenROAD flow, it meets timing at the slow and fast
+corners with a 5% derate (worst setup slack 4.71 ns, worst hold slack 0.137 ns) with no routing
+violation (``flow``).
 The README's results table holds the rest of the project's own rows.
 
 Uncalibrated centre and code range
@@ -209,9 +227,9 @@ on transistors at BW = 01:
 =========================================  =============  ===========  ==========================
 Case                                       fo at code 64  Error        Run
 =========================================  =============  ===========  ==========================
-tt                                         2.050 MHz      +2.5%        CI
-ss_cold                                    2.148 MHz      +7.4%        CI
-ff_hot                                     2.037 MHz      +1.8%        CI
+tt                                         2.036 MHz      +1.8%        CI
+ss_cold                                    2.130 MHz      +6.5%        CI
+ff_hot                                     2.025 MHz      +1.2%        CI
 ss, −40 °C, 3.6 V, passives wcs            2.307 MHz      +15.3%       crossings (RQ)
 ff, 85 °C, 3.0 V, passives bcs             1.955 MHz      −2.3%        crossings (RQ)
 ff, 85 °C, 3.3 V, passives wcs             1.633 MHz      −18.4%       crossings (RQ)
@@ -220,15 +238,17 @@ tt, 85 °C, 3.3 V, cap wcs                  1.592 MHz      −20.4%       crossi
 =========================================  =============  ===========  ==========================
 
 The crossings were run with ``signoff sim signoff/crossings/crossings.toml q --at code=64`` at the
-five crossing corners on 2026-12-25 (RQ in the table).
+five crossing corners on 2026-12-25 (RQ in the table), on the cccii layout before its well junctions
+and two-finger mirrors, which moved the centre at code 64 by about −0.7% at the corners. They were
+not run again.
 
 Under mismatch at tt (the 20 fixed-seed samples of the ``mismatch`` bench in CI) the calibrated
-codes run from 40 to 82. Referred back to code 64 through the fo-per-code law of ``q`` at tt
-(fo ∝ (64 + CODE)^0.89), that is an uncalibrated centre of 1.77 to 2.40 MHz, or −11% to +20%.
+codes run from 43 to 79. Referred back to code 64 through the fo-per-code law of ``q`` at tt
+(fo ∝ (64 + CODE)^0.89), that is an uncalibrated centre of 1.81 to 2.35 MHz, or −9% to +17%.
 These are derived, not simulated at code 64.
 
-Over the corners, the crossings and mismatch the calibrated codes run from 27 (ss, −40 °C, passives
-bcs) to 100 (tt, 85 °C, cap wcs), which is 74 of the 128 codes, or 58% of the range. That leaves 27
+Over the corners, the crossings (on the earlier layout) and mismatch the calibrated codes run from
+27 (ss, −40 °C, passives bcs) to 100 (tt, 85 °C, cap wcs), which is 74 of the 128 codes, or 58% of the range. That leaves 27
 codes at each end, about ±15% of fo near the ends of the range.
 
 Supply power
@@ -237,11 +257,11 @@ Supply power
 =======================  =========  =========  =========  ==========================================
 Supply                   tt         ss_cold    ff_hot     Source
 =======================  =========  =========  =========  ==========================================
-VDDA, calibrated         1.11 mW    0.97 mW    1.24 mW    ``whole``, extracted cccii (CI)
+VDDA, calibrated         1.11 mW    0.97 mW    1.25 mW    ``whole``, extracted cccii (CI)
 VDDD, analog side        0.00 mW    0.00 mW    0.00 mW    ``whole``, level shifters and dshift (CI)
 =======================  =========  =========  =========  ==========================================
 
-The routed calibration logic draws 16.5 µW from VDDD at the flow's slow corner (1.08 V, 125 °C), by
+The routed calibration logic draws 16.3 µW from VDDD at the flow's slow corner (1.08 V, 125 °C), by
 the flow's power report (``flow``, CI).
 
 The specification's limit is 2.6 mW for both supplies at tt, 3.3 V and 27 °C, calibrated. The
@@ -257,35 +277,35 @@ Detector noise
 ngspice has no periodic noise analysis and its transients are noiseless, so the noise of a
 detector decision is an estimate. The ``mismatch`` bench runs ``.noise`` of the whole core in its
 calibration state between the Rcal node and VLOAD and weights it by 4 sin²(ωT/4) for the sampled
-pair. Over the 20 samples of CI it reads 0.24% to 0.42% of fo rms a decision, against the
+pair. Over the 20 samples of CI it reads 0.32% to 0.43% of fo rms a decision, against the
 0.44% line of the fo budget (design review, section 'Fo budget after the highpass'). The final
 votes take three of four decisions to step, so a single noisy decision does not move the code.
 
 Area
 ----
 
-``python3 tools/area.py`` gives the drawn cccii from its GDS and estimates every other block from
-its schematic devices (run on 2026-12-25):
+``build/venv/bin/python tools/area.py`` gives the drawn cccii from its GDS and estimates every
+other block from its schematic devices (run on 2026-12-25 on the layout of commit 4e1647c):
 
 =============================  ========  ===========  ====================================================
 Block                          Count     µm²          Source
 =============================  ========  ===========  ====================================================
-cccii                          6         16,373       drawn (82.5 × 33.1 µm each)
+cccii                          6         20,242       drawn (93.5 × 36.1 µm each)
 biquad capacitors C1, C2, C3   1         33,192       estimated, plates plus a 0.6 µm border
-dac                            1         58,987       estimated
-bias                           1         23,922       estimated
-detector, caltone, highpass    1 each    14,323       estimated
-steer, delay, lsup, dshift     19        5,276        estimated
-precharge switches in core     3         121          estimated
-calibration logic              1         24,874       flow, die at 30% core utilization (CI)
-Total                                    177,068
+dac                            1         72,497       estimated
+bias                           1         28,001       estimated
+detector, caltone, highpass    1 each    17,097       estimated
+steer, delay, lsup, dshift     18        6,281        estimated
+precharge switches in core     3         149          estimated
+calibration logic              1         24,618       flow, die at 30% core utilization (CI)
+Total                                    202,077
 =============================  ========  ===========  ====================================================
 
 The estimate takes each device's footprint with its contacts and multiplies it by the fill factor
-that the drawn cccii shows over its own devices (5.3). That factor comes from a small cell full of
-ties and short devices, so it is pessimistic for the dac's long, regular stacks. The devices alone
+that the drawn cccii shows over its own devices (6.52). That factor comes from a small cell full of
+ties, dummies and short devices, so it is pessimistic for the dac's long, regular stacks. The devices alone
 take 60,006 µm² outside the cccii, which bounds the estimate from below. The logic's standard cells
-take 4,841 µm² of its 24,874 µm² die. The whole comes to about 0.18 mm².
+take 4,763 µm² of its 24,618 µm² die. The whole comes to about 0.20 mm².
 
 Responses
 ---------

@@ -443,6 +443,28 @@ The cccii bench ran its bias block in start-up hold
    1.411, 1.191 and 1.637 V (``signoff sim signoff/aurtune.toml cccii``, 2026-12-25). The cell bench
    of ``signoff/cccii.toml`` takes the new vref at tt and ss_cold.
 
+The model's X lag came out negative with the well junctions
+   With the cell's well junctions in its netlist, the first CI run of the merged tree stopped the
+   ``model`` bench at every corner with 'a power law needs positive values'. The X admittance at
+   2 MHz had been read as one inductive lag, and the 18 fF of M4's well on X now outweighs the
+   follower's inductive part below about 2 µA (−1.0 ns at 0.25 µA at tt). The bench now reads the
+   grounded capacitance on X from the netlist under test (19.6 fF), takes it out of the lag and
+   gives it to the model as ``cx`` on every X node. The lag is positive again (0.18 ns at 0.25 µA),
+   and the agreement reads +0.16, +0.28 and −0.59% (``signoff sim signoff/aurtune.toml model
+   --corner tt,ss_cold,ff_hot``, 2026-12-25).
+
+The flow hung in ABC under a bare environment
+   A clean-clone run of ``.ci/run`` with TERM unset stopped the ``flow`` bench at its ten-minute
+   limit inside Yosys's ABC pass, whose temporary folder sat 56 characters deep in the run folder.
+   ABC hangs on a long TMPDIR when TERM is unset or dumb. ``flow/run.py`` now gives the flow a
+   short temporary folder under /tmp and removes it afterwards.
+
+Reset release raced a clock edge
+   The ``whole`` bench and the model's calibration deck released reset at 2.0 µs, exactly on a
+   rising clock edge, so whether that edge counted depended on how ngspice and d_cosim order two
+   events at one time. Both now release 50 ns after the edge, as the logic bench already did, and
+   the calibration time reads 19.08 µs.
+
 Calibration logic and its checks
 --------------------------------
 

@@ -126,8 +126,8 @@ Second reading
      - The final vote could only step down, so a falsely rejected bit stayed rejected.
      - fixed
      - After the search the logic votes at CODE and then at CODE + 1, stepping down or up on three of
-       four decisions. The first pair after each code change is dropped. CAL_DONE comes 152 clocks
-       (19 µs) after reset release. The sign-decoder bench has a case for a wrongly kept last bit, a
+       four decisions. The first pair after each code change is dropped. CAL_DONE came 152 clocks
+       (19 µs) after reset release, and 153 since the first tone period was made whole (finding 24). The sign-decoder bench has a case for a wrongly kept last bit, a
        wrongly rejected last bit and a wrongly rejected MSB next to the lock.
    * - 3
      - The noise budget left out the biquad's own noise.
@@ -450,6 +450,193 @@ of CI (commit 65903c9), so every sample is inside the new line. Sample 3 at 0.42
 rows are untouched: the measured centres of that run lie within −0.87% to +0.70% over corners and
 mismatch.
 
+Review of the built design
+--------------------------
+
+The built design was reviewed after the corners and the model had landed, by rerunning a clean
+clone's benches with one change each, by AC and noise runs of the run-mode core against supply
+ripple, by ``whole`` at other temperatures with the code held, and by reading the model, the logic
+and its benches, the layout script and its extracted netlist. It found that three checks could not
+see the faults they exist for and that the drawn cell's signed-off netlist left out a capacitance.
+Supply rejection and temperature (18, 19 and 30 to 34) belong to the supply and temperature stages
+and are listed here with what will cover them. Figures marked CI come from ``signoff run`` inside
+``.ci/run`` on a clean clone of commit 6b9243a on 2026-12-25; the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - 2.00 MHz ripple on VDDA reached BP at 278 µA/V referred to the input at tt, because VREF
+       follows half of VDDA through the follower gate string and C1 to C3 return to VSS.
+     - high
+     - Not built yet. References that do not divide VDDA belong to the supply stage.
+     - Row ``psrr`` (at most 5 µA/V at every corner), listed in ``signoff/pending`` until the
+       stage is built.
+   * - 19
+     - A part calibrated at 27 C read +25.0% at −40 C and −14.4% at 85 C with its code held.
+     - high
+     - Not built yet. A PTAT blend in the DAC reference belongs to the temperature stage.
+     - Row ``drift`` (±0.6%), listed in ``signoff/pending``. The datasheet gives today's drift and
+       says a part must be recalibrated after a larger swing.
+   * - 20
+     - ``model_agreement`` ran the transistor core at the model's code, so a 30 ns late sample in
+       the model still read +0.12%.
+     - high
+     - The ``model`` bench now calibrates the nominal transistor core with the mismatch bench's
+       replay and compares the two calibrated centres, each at its own code. The fixed-code figure
+       is printed beside it.
+     - Row ``model_agreement``; fault ``model_sample_late`` (the model's store and latch 30 ns late)
+       reads −4.90, −4.30 and −4.93% and fails the row at every corner (``signoff sim`` of a patched copy
+       on the cccii layout before its well junctions, 2026-12-25; caught again in CI), while the fixed-code figure stays at
+       +0.08 to +0.23%.
+   * - 21
+     - The model's store (1 kΩ, 1 pF) loaded Rcal, its detector lag was typed in, and its code law
+       passed errors of about 0.5 LSB.
+     - medium
+     - The store and the comparator read Rcal through buffers and two lags fitted from a detector
+       run at the corner (1 mV step into Rcal). The code law's error is printed at codes 0, 32,
+       64, 96 and 127. The temperature law belongs to the temperature stage.
+     - Row ``model_code_law`` (at most 0.5 LSB, every corner) on the ``model_law`` bench, which
+       reads 0.013 to 0.022 LSB (CI); fault ``dac_bit5_weight`` reads 10.82 LSB and fails it.
+   * - 22
+     - With ±1 code of tolerance the logic bench gave 0 failures for a vote threshold of 2 and for
+       a dropped pair that was counted.
+     - high
+     - ``benches/logic.py`` recomputes the expected code of every calibration from the signs the
+       logic saw, through the search and the two votes, and compares it exactly. Cases place the
+       lock on each boundary and force split votes. The sign decoder's bench has votes split 2 to
+       2, 3 to 1 and 1 to 3 in both windows, and a wrong sign in the dropped pair.
+     - Row ``logic_bench``; faults ``vote_majority_two`` and ``vote_dropped_pair_counted`` fail it.
+   * - 23
+     - Removing the vote counter from the reset branch passed the reset test, because the unknown
+       reached the outputs only through an ``if``.
+     - medium
+     - The Icarus reset test checks every register of ``cal_ctrl`` with ``$isunknown`` in reset
+       and for 200 clocks after release.
+     - Row ``logic_reset``; fault ``vote_counter_not_reset`` fails it.
+   * - 24
+     - The first tone pulse was one clock wide and the first strobe had no auto-zero before it.
+     - medium
+     - The count starts once ``cal`` is high, so the tone starts on a whole period and every counted
+       decision follows its own auto-zero. CAL_DONE comes on the 153rd clock edge after release, 19.08 µs in ``whole`` (CI).
+     - ``logic`` case on the first period; ``whole`` row ``cal_time``.
+   * - 25
+     - The NWell-to-substrate junctions of the drawn cell were in no simulation, and with them the
+       loop delay read 2.020, 1.837 and 2.183 ns at tt, ss_cold and ff_hot.
+     - high
+     - ``make wells`` adds each well's junction, from its area and perimeter in the GDS and the
+       kit's ``ddnwpsub`` law at the lowest voltage its net sees, to Magic's netlist, and every
+       configuration simulates that netlist. The wells were shrunk, the wiring shortened and the
+       Z mirrors given two fingers (see the layout note).
+     - Row ``cccii_loop_delay``: 1.825, 1.655 and 1.975 ns at tt, ss_cold and ff_hot with the
+       junctions (CI);
+       ``tests/test_wells.py``.
+   * - 26
+     - Wells 0.6 µm inside the boundary left 1.2 µm between wells of two abutted cells, and the
+       kit's DRC of one cell could not see it.
+     - medium
+     - Every well is at least 0.9 µm inside the boundary. ``make pair`` writes two cells side by
+       side, mirrored and stacked, and runs the kit's DRC deck on one thread and our own NW.b1
+       measure, because the deck did not flag NW.b1 between the old cells.
+     - ``make pair`` in ``.ci/run``: it failed on the old layout (6 NW.b1 spacings, 2 TGO.e) and
+       passes on the new one.
+   * - 27
+     - The loop pair had equal centroids but different surroundings and no dummies. The npn13G2
+       cascode sat 0.735 µm off the pair's axis and the pair had no dummies.
+     - medium
+     - The loop pair is drawn M2a, M4a, M4b, M2b, four identical stripes with a dummy gate at each
+       end (every finger 1.17 µm⁻¹ of 1/LOD). Mcas sits on the npn axis, with a dummy npn13G2 at
+       each end of the row.
+     - Layout picture with device labels; row ``q_mismatch``. The two inner units still face Mcas
+       rather than another npn13G2, as the layout note says.
+   * - 28
+     - Q under mismatch was never run, and the Q budget had no mismatch line.
+     - medium
+     - ``q`` runs 20 fixed-seed samples at codes 0, 64 and 127 at tt. The spread stays inside
+       ±20%, so the mirrors were not enlarged (section 'Q budget' below).
+     - Row ``q_mismatch`` (every sample within 1.6 to 2.4): 1.73 to 2.20 over the 60 values (CI). Fault
+       ``cccii_loop_pair_narrow`` (loop pair at a fifth of its width) fails it at 1.571 while the
+       nominal Q stays at 1.90 to 1.98.
+   * - 29
+     - ``make setup`` stopped with 'externally-managed-environment' where python3 is the system's
+       own.
+     - medium
+     - ``make setup`` makes a virtual environment under ``build/venv`` and installs
+       ``requirements.txt`` into it. Make and ``.ci/run`` put it first on PATH, because the benches
+       call python3.
+     - A clean clone with HOME empty and ``/usr/bin`` first on PATH (Debian's Python 3.13):
+       ``make setup gmid`` passes, and the environment imports every package (2026-12-25).
+   * - 30
+     - The VREF line of the supply budget was too small by more than two, and the follower and
+       IIN had no lines.
+     - high
+     - Not built yet, supply stage.
+     - ``psrr`` with VREF's share printed, in ``signoff/pending``.
+   * - 31
+     - A blend weighted by fo ∝ Io/(VTn·C) leaves about 4% of drift.
+     - high
+     - Not built yet, temperature stage.
+     - ``drift``, in ``signoff/pending``.
+   * - 32
+     - ``drift`` as first defined would pass while the claim fails, and could not see an offset in
+       the PTAT core.
+     - high
+     - Not built yet. ``drift`` is defined as fo(T)/fo(Tcal) − 1 within ±0.6%.
+     - ``drift`` and the mismatch bench's drift figures, in ``signoff/pending``.
+   * - 33
+     - Start-up does not wait for a PTAT core.
+     - high
+     - Not built yet, temperature stage.
+     - ``startup`` with the PTAT core forced into its zero state, when the core exists.
+   * - 34
+     - ``psrr`` in run mode alone misses the calibration.
+     - medium
+     - Not built yet, supply stage.
+     - ``psrr``'s calibration-state figure and ``centre_ripple``, in ``signoff/pending``.
+
+Q budget
+--------
+
+The plan's Q budget summed the deterministic terms to +13% and −8% of the ±20% row. Mismatch now has
+its own line. Over 60 fixed-seed samples at code 64 and tt (``signoff sim signoff/aurtune.toml q
+--corner tt --samples 60 --at code=64``, 2026-12-25, extracted cccii with its well junctions, every
+other block on its schematic) Q has a σ of 0.100 about 1.97, or 5.1%, so ±15% at 3σ. The loop pair is
+not the main part of it: at a fifth of its width (the planted fault) σ rises only to 0.122, and the
+Z mirrors at a quarter of their width leave it at 0.11. The rest comes from the npn13G2 pair and the
+other devices of the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error in Q at BW = 01, any code
+     - Budget
+     - Measured
+   * - excess delay around the loop, at most 3 ns
+     - +10%
+     - 1.943 to 2.023 over corners and codes, −2.9% to +1.2% (``q``, CI)
+   * - Z output resistance on N1 and N2
+     - −2%
+     - 
+   * - parasitic capacitance on N1 and N2
+     - −3%
+     - 
+   * - mirror ratios Io2/Io1 and Io4/Io1
+     - ±3%
+     - 
+   * - mismatch, 3σ
+     - ±15%
+     - 1.73 to 2.20 in 20 samples at three codes (CI)
+   * - Sum of the nominal spread and 3σ
+     - 
+     - −18.1% to +16.4% of ±20%
+
+
 Bench run times
 ---------------
 
@@ -457,8 +644,13 @@ Wall time of one run in the ``.ci/run`` of 2026-12-25 on a clean clone of commit
 machine shared by the crossings run, so the times are up to twice those of an idle machine. The
 ``model``, ``logic`` and ``flow`` rows come from the ``.ci/run`` on a clean clone of commit 1838a86,
 which took 24 minutes on 8 cores with nothing else running, the three planted faults included
-(62 s for the faults). The runs of commits 3fa99e0 and 28d985c took 27 and 31 minutes and printed the same figures. The ``whole`` bench is the longest single run and ``mismatch`` the largest
-in total.
+(62 s for the faults). The runs of commits 3fa99e0 and 28d985c took 27 and 31 minutes and printed
+the same figures. The ``model``, ``model_law`` and ``q`` mismatch rows below come from the runs that
+name them. The ``whole`` bench is the longest single run and ``mismatch`` the largest in total.
+The ``.ci/run`` of commit 6b9243a took 47.5 minutes on 8 cores with nothing else running, over the
+40 minutes aimed at. Its spec rows took 28 minutes and its eight planted faults 18. Each fault runs at
+one core, so ``model_sample_late``, which reruns the ``model`` bench with its transistor replay at
+three corners one after another, is the last to finish.
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +670,12 @@ in total.
    * - q, step
      - under 30 s a code, three codes a corner
    * - model
-     - about 35 s a corner
+     - about 6.5 min a corner with its replay of the transistor calibration (``signoff sim`` of
+       three corners at once on an idle machine, 2026-12-25)
+   * - model_law
+     - about 20 s a corner
+   * - q with 20 mismatch samples at three codes
+     - 4.7 min of CPU in all (``signoff sim ... q -j 2``, 2026-12-25)
    * - logic
      - about 25 s, 28 calibrations of the model and the Icarus reset test
    * - flow

@@ -191,48 +191,52 @@ has run that replay up to three times slower.
 Results
 -------
 
-The figures come from the model and from the core with the extracted cccii in its six positions and
-every other block on its schematic. They were printed on 2026-12-25 by
-``signoff sim signoff/aurtune.toml model --corner CORNER`` at each corner. The codes of the whole
-circuit are those of the CI run of commit 28d985c.
+The figures come from the model and from the core with the extracted cccii (its well junctions
+included) in its six positions and every other block on its schematic. They were printed by
+``signoff run`` inside ``.ci/run`` on a clean clone of commit 6b9243a on 2026-12-25, as were the
+codes of the whole circuit.
 
-=======================================  ========  ========  ========
-Figure                                   tt        ss_cold   ff_hot
-=======================================  ========  ========  ========
-Model's calibrated code                  61        55        61
-Transistors' code, replay                61        55        61
-Transistors' lock, replay                61.15     55.74     61.46
-Code of the whole circuit (transistors)  61        55        61
-Model fo at its code, MHz                2.0090    2.0180    1.9953
-Transistor fo at its code, MHz           2.0066    2.0136    1.9937
-fo agreement, calibrated (limit ±2%)     +0.12%    +0.22%    +0.08%
-fo agreement at the model's code         +0.12%    +0.22%    +0.08%
-Model Q                                  1.976     2.005     1.969
-Transistor Q                             1.990     2.003     1.981
-Code law error at code 0, LSB            +0.012    +0.017    +0.022
-Code law error at code 32, LSB           +0.011    +0.017    +0.015
-Code law error at code 64, LSB           +0.006    +0.010    +0.006
-Code law error at code 96, LSB           −0.001    −0.002    −0.003
-Code law error at code 127, LSB          −0.013    −0.020    −0.016
-Sample delay, rise and fall, ns          5.73/5.79 7.10/7.22 4.70/4.70
-Store lag, ns                            8.88      13.92     5.55
-Compare lag, ns                          1.82      2.67      1.23
-Model calibration time, µs               18.88     18.88     18.88
-=======================================  ========  ========  ========
+=======================================  =========  =========  =========
+Figure                                   tt         ss_cold    ff_hot
+=======================================  =========  =========  =========
+Model's calibrated code                  61         56         61
+Transistors' code, replay                61         56         62
+Transistors' lock, replay                61.94      56.73      62.12
+Code of the whole circuit (transistors)  61         56         62
+Model fo at its code, MHz                1.9961     2.0170     1.9843
+Transistor fo at its code, MHz           1.9929     2.0115     1.9961
+fo agreement, calibrated (limit ±2%)     +0.16%     +0.28%     −0.59%
+fo agreement at the model's code         +0.16%     +0.28%     +0.11%
+Model Q                                  1.958      1.984      1.947
+Transistor Q                             1.970      1.982      1.957
+Code law error at code 0, LSB            +0.012     +0.017     +0.022
+Code law error at code 32, LSB           +0.011     +0.017     +0.015
+Code law error at code 64, LSB           +0.006     +0.010     +0.006
+Code law error at code 96, LSB           −0.001     −0.002     −0.003
+Code law error at code 127, LSB          −0.013     −0.020     −0.016
+Sample delay, rise and fall, ns          5.73/5.79  7.10/7.22  4.70/4.70
+Store lag, ns                            8.88       13.92      5.55
+Compare lag, ns                          1.82       2.67       1.23
+Model calibration time, µs               19.08      19.08      19.08
+=======================================  =========  =========  =========
+
+At ff_hot the transistors' lock lies 0.12 code above code 62 and the model's just below, so the two
+calibrations land one code apart and the calibrated figure carries that code's 0.7%.
 
 Run by hand with the bench's own functions on the earlier detector, the agreement at codes 0 and 127
 was +0.18% and +0.04% at tt, +0.42% and +0.25% at ss_cold and +0.07% and −0.02% at ff_hot, so the
-model's filter follows the transistors over the whole code range and not only near the lock. The
-filter has not changed since.
+model's filter follows the transistors over the whole code range and not only near the lock. That
+was on the cccii layout before its well junctions, and it was not run again.
 
 Where the model differs
 -----------------------
 
-The model's calibration lands on the transistors' code at all three corners. Its detector has the
+The model's calibration lands on the transistors' code at tt and ss_cold and one code below it at
+ff_hot, where the transistors' lock lies 0.12 code above a code. Its detector has the
 delay cell's delays and the two fitted lags, and leaves out the tone switch, the preamp's offset,
 hysteresis and noise, its large-signal behaviour, and the code-step residue of the real tone and
-dac. The replay's lock crossing lies 0.26 code below the next code at ss_cold, so there a quarter of
-a code between the two detectors would move one calibration by a code, about 0.8% of fo.
+dac. Where a lock lies near a code, as at ff_hot, a tenth of a code between the two detectors
+moves one calibration by a code, about 0.7% of fo.
 
 These are left out of the filter as well:
 
@@ -259,7 +263,8 @@ Planted faults
 
 ``tests/faults/model_sample_late.patch`` gives the model's auto-zero path its own delay model, 30 ns
 longer than the delay cell's, so the store holds 30 ns late. With the patch applied to a copy of the
-project, the ``model`` bench (``signoff sim`` at each corner, 2026-12-25) read:
+project, the ``model`` bench (``signoff sim`` at each corner, 2026-12-25, on the cccii layout before
+its well junctions) read:
 
 =====================================  ========  ========  ========
 Figure                                 tt        ss_cold   ff_hot

@@ -37,52 +37,59 @@ in the five filter positions and the input cell. Every other block is simulated 
 with estimated wire loads. So the figures below come from extracted cccii cells and schematic
 blocks around them. The `whole` bench runs the whole circuit on transistors with the logic acting
 through d_cosim. The figures were printed by `signoff run` inside `.ci/run` on a clean clone of
-commit 28d985c on 2026-12-25. A limit is the specification's unless the row is marked as the project's own. The
+commit 6b9243a on 2026-12-25. A limit is the specification's unless the row is marked as the project's own. The
 datasheet (`doc/datasheet.rst`) gives these results for a designer who integrates aurtune, with the
 pins, the calibration procedure, the uncalibrated spread, the power of each supply, the area and
 the long records on the model.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Centre error after calibration, worst of −2, 0, +2 µA average | ±3% | +0.36% | +0.70% | −0.36% | whole |
-| Calibrated code | | 61 | 55 | 61 | whole |
-| Calibration time after reset release | 20 µs | 18.88 µs | 18.88 µs | 18.88 µs | whole |
-| Supply power, calibrated | 2.6 mW (tt) | 1.11 mW | 0.97 mW | 1.24 mW | whole |
-| Largest npn13G2 VCE over the run (own row) | 1.5 V | 0.846 V | 1.357 V | 0.927 V | whole |
-| Q at code 0, 64, 127, BW = 01 | 1.6 to 2.4 | 1.97, 2.00, 2.02 | 1.97, 2.02, 2.05 | 1.96, 1.98, 2.00 | q |
-| Step response, late over early ringing, BW = 00 | 0.1 | 0.0079 | 0.0071 | 0.0066 | step |
-| THD at 0.5 µA peak | 2% | 1.37% | 1.65% | 1.22% | thd |
-| THD at 1 µA peak (stretch) | 1% | 2.73% | 3.28% | 2.44% | thd |
-| N1, N2 from their operating point at reset release, worst ramp (own rows) | 20 mV | 2.9, 1.8 mV | 7.3, 4.0 mV | 1.9, 6.9 mV | startup |
-| VREF overshoot before reset release (own row) | 50 mV | 14.5 mV | 9.5 mV | 17.4 mV | startup |
-| Largest npn13G2 VCE during start-up (own row) | 1.5 V | 0.848 V | 1.356 V | 1.190 V | startup |
-| Bias follower ring ratio after a load step (own row) | 0.2 | 0.058 | 0.046 | 0.071 | loops |
+| Centre error after calibration, worst of −2, 0, +2 µA average | ±3% | −0.40% | +0.60% | −0.25% | whole |
+| Calibrated code | | 61 | 56 | 62 | whole |
+| Calibration time after reset release | 20 µs | 19.08 µs | 19.08 µs | 19.08 µs | whole |
+| Supply power, calibrated | 2.6 mW (tt) | 1.11 mW | 0.97 mW | 1.25 mW | whole |
+| Largest npn13G2 VCE over the run (own row) | 1.5 V | 0.844 V | 1.355 V | 0.965 V | whole |
+| Q at code 0, 64, 127, BW = 01 | 1.6 to 2.4 | 1.94, 1.97, 2.00 | 1.94, 1.99, 2.02 | 1.94, 1.96, 1.98 | q |
+| Q under mismatch, 20 samples at codes 0, 64, 127 (own row) | 1.6 to 2.4 | 1.73 to 2.20 | | | q |
+| Step response, late over early ringing, BW = 00 | 0.1 | 0.0076 | 0.0067 | 0.0062 | step |
+| THD at 0.5 µA peak | 2% | 1.36% | 1.62% | 1.20% | thd |
+| THD at 1 µA peak (stretch) | 1% | 2.71% | 3.24% | 2.40% | thd |
+| N1, N2 from their operating point at reset release, worst ramp (own rows) | 20 mV | 2.8, 1.8 mV | 7.7, 9.0 mV | 1.8, 6.2 mV | startup |
+| VREF overshoot before reset release (own row) | 50 mV | 16.1 mV | 9.1 mV | 18.9 mV | startup |
+| Largest npn13G2 VCE during start-up (own row) | 1.5 V | 0.924 V | 1.355 V | 1.245 V | startup |
+| Bias follower ring ratio after a load step (own row) | 0.2 | 0.059 | 0.047 | 0.072 | loops |
 | Share of the input DC reaching the highpass output (own row) | ±2% | −0.25% | −0.05% | −0.41% | highpass |
 | Highpass input node over ±4.3 µA (own rows) | 0.95 to 2.0 V | 1.18 to 1.59 V | 1.24 to 1.60 V | 1.13 to 1.58 V | highpass |
-| Input cell Z compliance for ±4.3 µA (own rows) | 0.95 V or lower, 2.0 V or higher | 0.71 to 2.6 V | 0.79 to 2.29 V | 0.63 to 2.6 V | zcompliance |
-| cccii loop delay, extracted cell alone (own row, `cccii.toml`) | 2.0 ns | 1.85 ns | 1.70 ns | 1.99 ns | cccii |
-| Model against the transistors on calibrated fo, at the model's code | ±2% | +0.12% | +0.22% | +0.08% | model |
-| Model's calibrated code | | 61 | 54 | 62 | model |
+| Input cell Z compliance for ±4.3 µA (own rows) | 0.95 V or lower, 2.0 V or higher | 0.72 to 2.6 V | 0.80 to 2.27 V | 0.64 to 2.6 V | zcompliance |
+| cccii loop delay, extracted cell with its well junctions (own row, `cccii.toml`) | 2.0 ns | 1.83 ns | 1.65 ns | 1.98 ns | cccii |
+| Model against the transistors, each calibrated at its own code | ±2% | +0.16% | +0.28% | −0.59% | model |
+| Model against the transistors at the model's code | | +0.16% | +0.28% | +0.11% | model |
+| Model's code, transistor replay's code | | 61, 61 | 56, 56 | 61, 62 | model |
+| Model's code law against the dac, codes 0 to 127 (own row) | 0.5 LSB | 0.013 LSB | 0.020 LSB | 0.022 LSB | model_law |
 
-The logic has no corners of its own in this table. Its bench around the model (`logic`) runs 28
-calibrations and judges 165 checks with 0 failures, and the Icarus reset test finds 0 unknown
-outputs. Through the kit's OpenROAD flow (`flow`) the routed logic has a worst setup slack of
-4.72 ns and a worst hold slack of 0.141 ns over the slow and fast corners with a 5% derate, and no
-routing or antenna violation. The flow's power report gives it 16.5 µW at the slow corner with the
-default activity, which the `whole` bench leaves out because d_cosim runs the logic as an event
-model.
+The logic has no corners of its own in this table. Its bench around the model (`logic`) runs 45
+calibrations and the Icarus sign decoder bench, and judges 358 checks with 0 failures. It
+recomputes every code from the signs that the logic saw, through the search and both votes, and
+compares it exactly. The Icarus reset test finds 0 unknown registers or outputs. Through the kit's
+OpenROAD flow (`flow`) the routed logic has a worst setup slack of 4.71 ns and a worst hold slack of
+0.137 ns over the slow and fast corners with a 5% derate, and no routing or antenna violation. The
+flow's power report gives it 16.3 µW at the slow corner with the default activity, which the `whole`
+bench leaves out because d_cosim runs the logic as an event model.
 
-The cccii is 82.5 µm by 33.1 µm (2729 µm²), clean in DRC with zero errors and matched in LVS, and
-the planted layout fault (the second npn units crossed) is caught by LVS.
+The cccii is 93.5 µm by 36.1 µm (3374 µm²), clean in DRC with zero errors and matched in LVS, and
+the planted layout fault (the second npn units crossed) is caught by LVS. Its loop pair is
+interleaved with dummy gates and its npn13G2 pair has a dummy unit at each end (`doc/layout.rst`).
+Two abutted cells pass the kit's DRC deck side by side, mirrored and stacked (`make pair`).
 
 The mismatch run takes 20 fixed-seed samples at tt. For each it replays the calibration on the
 sample's own core (an AC search places the first codes, an up and a down staircase give the
 detector's offset and hysteresis, and a transient with the tone, auto-zero and strobe running finds
 the code where the decision turns), then measures fo at that code in run mode at −2, 0 and +2 µA.
-In the same CI run every sample lies between −0.87% and +0.54%, so the row `centre_mismatch` is
-met. The detector offsets read −180 to +180 µV with no hysteresis at the staircase's 120 µV step.
+In the same CI run every sample lies between −0.51% and +0.48%, at codes 43 to 79, so the row
+`centre_mismatch` is met. The detector offsets read −240 to +300 µV, with a hysteresis of one
+120 µV staircase step in three samples and none in the other 17.
 The same bench estimates the noise of one detector decision from `.noise` of the whole core,
-weighted for the sampled pair, at 0.24% to 0.42% of fo rms a decision, inside the 0.44% line of
+weighted for the sampled pair, at 0.32% to 0.43% of fo rms a decision, inside the 0.44% line of
 the fo budget (design review, section 'Fo budget after the highpass'). That figure is an estimate,
 because ngspice transients are noiseless. How the replay differs from the circuit, and a check of it against the whole transient on three
 samples, are in the design review (section 'Replay against the whole circuit').
@@ -97,8 +104,11 @@ cap wcs) are run outside CI with `make crossings` and recorded in the design rev
 
 The project needs `signoff`, the sign-off tool installed on the design machines. It runs every bench
 of `signoff/aurtune.toml` at the three corners of `signoff/aurtune.limits.toml` and holds each figure
-to its limit. Only its last line, SIGNOFF PASS, is signed off. Rows and parts not met or not built
-yet stand in `signoff/pending` with their reasons, and while any stands the verdict is SIGNOFF OPEN.
+to its limit. Only its last line, SIGNOFF PASS, is signed off. A row of the specification that is
+not met stands in `signoff/pending` with its reason, and while one stands the verdict is SIGNOFF
+OPEN. The same list names the project's own rows and blocks that are not built yet (today `psrr`,
+`centre_ripple`, `drift` and the layouts of the dac and the detector). `signoff` does not judge
+those, so `.ci/run` prints the list at its end.
 
 ## Set-up
 
@@ -119,7 +129,9 @@ of the logic, the Verilog-A model, the cccii layout and its netlist with the wel
 `make pair` (two abutted cccii cells, side by side, mirrored and stacked, through the kit's DRC deck
 and our own measure of the well spacing) and then `signoff run` on every configuration in
 `signoff/`: `aurtune.toml` for the whole design and
-`cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. On a clean clone of commit 28d985c it took 31 minutes on 8 cores, the planted faults included.
+`cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. On a clean clone of
+commit 6b9243a it took 47.5 minutes on 8 cores, the eight planted faults included (18 minutes of
+it), and both configurations ended in SIGNOFF PASS.
 Benches that hold no row are skipped by `signoff run`. Run one with
 `signoff sim signoff/aurtune.toml cccii --corner tt`, after `export PATH=$PWD/build/venv/bin:$PATH`,
 because the benches call python3.
@@ -143,12 +155,12 @@ by the flow's own routing and timing only.
 | Path | Holds |
 |---|---|
 | `cells/` | one hand-written ngspice subcircuit a block; `biquad` and `core` are parents |
-| `layout/` | the gdstk script that draws the cccii cell, and its snapshot script |
+| `layout/` | the gdstk script that draws the cccii cell, its snapshot script and the abutted pair |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `model/` | the Verilog-A model of the biquad and its code law |
 | `flow/` | the ORFS configuration, constraints and script that route and time the calibration logic |
 | `benches/` | the benches that `signoff` runs, plain decks and Python commands |
-| `tools/` | the gm/ID table generator, the bandpass and THD measurements, the bench runner, the mismatch replay helpers, the kit-rule script, the model's fit and decks, the long records, the area estimate and the plots |
+| `tools/` | the gm/ID table generator, the bandpass and THD measurements, the bench runner, the mismatch replay helpers, the kit-rule script, the well junctions of the drawn cell, the model's fit and decks, the long records, the area estimate and the plots |
 | `tests/` | pytest tests with their cases, the logic benches and the planted faults |
 | `signoff/` | the configurations, the locked limits, the pending list and the crossings configuration |
 | `doc/` | the datasheet, the design review, the design notes, the input highpass, the model and the cccii layout |
