@@ -93,7 +93,7 @@ pair: layout
 	exit $$status
 
 # long records, outside CI: the model bench's fit at every corner and the records on it, the bandpass
-# at three codes and four BW settings, and a whole calibration at tt
+# at three codes and four BW settings, a whole calibration and the supply rejection at tt
 RECORDS ?= build/records
 records: all
 	signoff sim signoff/aurtune.toml model --corner tt,ss_cold,ff_hot --out $(RECORDS)/fits
@@ -101,11 +101,13 @@ records: all
 	signoff sim signoff/aurtune.toml q --corner tt --at code=0,64,127 --out $(RECORDS)/codes
 	signoff sim signoff/aurtune.toml q --corner tt --at code=61 --at bw0=0,1 --at bw1=0,1 --out $(RECORDS)/bandwidths
 	signoff sim signoff/aurtune.toml whole --corner tt --out $(RECORDS)/whole
+	signoff sim signoff/aurtune.toml psrr --corner tt --out $(RECORDS)/psrr
 
 # the datasheet's plots from the records
 plots:
 	$(PYTHON) tools/plots.py --codes $(RECORDS)/codes --bandwidths $(RECORDS)/bandwidths \
-	  --trajectory $(RECORDS)/whole/spec/whole/tt/trajectory.csv --thd $(RECORDS)/model/thd.csv --out doc
+	  --trajectory $(RECORDS)/whole/spec/whole/tt/trajectory.csv --thd $(RECORDS)/model/thd.csv \
+	  --supply $(RECORDS)/psrr/spec/psrr/tt/supply_rejection.csv --out doc
 
 # the calibration logic through the kit's OpenROAD flow, timed at slow and fast
 flow:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Whole aurtune circuit: calibration transient with the logic acting, then AC at the final code."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -28,13 +29,21 @@ NPN = [(f"{cell}.base", y) for cell, (y, _) in CELLS.items()] + \
       [("xcore.xdetector.colla", "xcore.xdetector.emitter"), ("xcore.xdetector.collb", "xcore.xdetector.emitter")]
 
 
-def transient_deck(settings):
+def supply(vdd, ripple_mv=None, ripple_mhz=None, ripple_phase=0.0):
+    """VDDA ramped in 1 us, with an optional sine in series that runs from time zero with the ramp."""
+    if ripple_mv is None:
+        return f"Vdda vdda 0 pwl(0 0 1u {vdd})"
+    return f"""Vdda vdda_clean 0 pwl(0 0 1u {vdd})
+Vripple vdda vdda_clean sin(0 {ripple_mv}m {ripple_mhz}meg 0 0 {ripple_phase})"""
+
+
+def transient_deck(settings, ripple_mv=None, ripple_mhz=None, ripple_phase=0.0):
     vdd, vddd = settings["vdd"], settings["vddd"]
     return benchrun.preamble(settings, "aurtune whole circuit, calibration and run mode") + f"""
 Xcore iin lp bp hp iref {' '.join(CODE_BITS)} bwo0 bwo1 tone az strobe cal done sign vdda vddd 0 core
 
 * supplies and the reference current ramp in 1 us
-Vdda vdda 0 pwl(0 0 1u {vdd})
+{supply(vdd, ripple_mv, ripple_mhz, ripple_phase)}
 Vddd vddd 0 pwl(0 0 1u {vddd})
 Iref 0 iref pwl(0 0 1u 10u)
 Rref iref 0 10meg
@@ -99,13 +108,28 @@ def write_trajectory(folder, vddd):
     (folder / "trajectory.txt").unlink()
 
 
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ripple-mv", type=float, help="peak of a sine in series with VDDA from time zero")
+    parser.add_argument("--ripple-mhz", type=float, help="its frequency")
+    parser.add_argument("--ripple-phase-deg", type=float, default=0.0, help="its phase at time zero")
+    args = parser.parse_args(argv)
+    if (args.ripple_mv is None) != (args.ripple_mhz is None):
+        parser.error("--ripple-mv and --ripple-mhz go together")
+    if args.ripple_mhz is not None and not (args.ripple_mv > 0 and args.ripple_mhz > 0):
+        parser.error("ripple amplitude and frequency must be positive")
+    return args
+
+
 def main():
+    args = arguments()
     settings = benchrun.corner()
     if not COSIM.is_file():
         raise BenchError(f"no {COSIM}: build the logic model with make")
     folder = settings["dir"]
 
-    values = benchrun.figures(benchrun.run_ngspice(transient_deck(settings), folder, "transient"))
+    deck = transient_deck(settings, args.ripple_mv, args.ripple_mhz, args.ripple_phase_deg)
+    values = benchrun.figures(benchrun.run_ngspice(deck, folder, "transient"))
     for name in ["cal_time_us", "power_mw", "power_vdda_mw", "power_vddd_mw", "highpass_settle_mv"] + [f"level{bit}" for bit in range(7)]:
         if name not in values:
             raise BenchError(f"transient printed no {name}")

@@ -6,6 +6,8 @@ import sys
 import numpy as np
 
 TARGET_HZ = 2.00e6
+# fundamental of the +-1.5 uA square tone at n1
+TONE_FUNDAMENTAL_A = 4 / np.pi * 1.5e-6
 
 
 class MeasureError(Exception):
@@ -105,6 +107,69 @@ def worst_signed(values):
     if not values:
         raise MeasureError("no values")
     return max(values, key=abs)
+
+
+def at_frequency(freq, response, target):
+    """The response at one frequency of the sweep, which must hold it within 1 ppm."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if freq.ndim != 1 or freq.shape != response.shape or len(freq) == 0:
+        raise MeasureError("frequency and response must be equal-length vectors")
+    index = int(np.argmin(np.abs(freq - target)))
+    if abs(freq[index] - target) > 1e-6 * target:
+        raise MeasureError(f"no point at {target:g} Hz in the sweep")
+    value = response[index]
+    if not np.isfinite(value):
+        raise MeasureError(f"non-finite response at {target:g} Hz")
+    return value
+
+
+def psrr_ua_per_v(supply_current, gain):
+    """Output current per volt of supply ripple over the input-to-output current gain, in uA/V at the input."""
+    supply_current = np.asarray(supply_current)
+    gain = np.asarray(gain)
+    if not (np.all(np.isfinite(supply_current)) and np.all(np.isfinite(gain))):
+        raise MeasureError("non-finite response")
+    if np.any(np.abs(gain) == 0):
+        raise MeasureError("zero gain")
+    return 1e6 * np.abs(supply_current) / np.abs(gain)
+
+
+def slope_per_pct(freq, transfer, centre=TARGET_HZ):
+    """Complex derivative of a transfer against frequency in percent of centre, from the points either side.
+
+    The nearest points below and above the centre must lie within 5% of it.
+    """
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer)
+    if freq.ndim != 1 or freq.shape != transfer.shape or len(freq) < 2:
+        raise MeasureError("frequency and transfer must be equal-length vectors")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    if not np.all(np.isfinite(transfer)):
+        raise MeasureError("non-finite transfer")
+    below = np.nonzero(freq < centre * (1 - 1e-9))[0]
+    above = np.nonzero(freq > centre * (1 + 1e-9))[0]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasureError(f"no points on both sides of {centre:g} Hz")
+    low, high = below[-1], above[0]
+    if freq[low] < 0.95 * centre or freq[high] > 1.05 * centre:
+        raise MeasureError("points either side of the centre are more than 5% away")
+    span_pct = 100.0 * (freq[high] - freq[low]) / centre
+    return complex((transfer[high] - transfer[low]) / span_pct)
+
+
+def shift_pct_per_v(pair_per_v, slope, tone=TONE_FUNDAMENTAL_A):
+    """Apparent fo shift in % per volt of ripple: the detector's input per volt over its input per % of fo.
+
+    Ripple and tone can meet at any phase, so the magnitudes are taken (the worst phase).
+    """
+    pair_per_v = np.asarray(pair_per_v)
+    if not (np.all(np.isfinite(pair_per_v)) and np.isfinite(slope)):
+        raise MeasureError("non-finite response")
+    if abs(slope) == 0 or tone <= 0:
+        raise MeasureError("no detector slope")
+    return np.abs(pair_per_v) / (abs(slope) * tone)
 
 
 def thd_pct(time, signal, fundamental, harmonics=9):

@@ -83,12 +83,37 @@ def thd_plot(path, out):
     save(fig, out)
 
 
+def supply_plot(path, out):
+    rows = read_rows(path)
+    column = lambda name: np.array([float(row[name]) for row in rows])
+    frequency = column("freq_hz")
+    fig, axes = figure("Supply ripple at the core, referred to the input and as an fo shift in calibration",
+                       "ripple frequency (Hz)", "input-referred (uA/V)")
+    axes.loglog(frequency, column("psrr_ua_per_v"), label="VDDA, run mode")
+    vddd = column("vddd_ua_per_v")
+    if vddd.max() > 0.1:
+        axes.loglog(frequency, vddd, label="VDDD, run mode")
+    else:
+        axes.plot([], [], " ", label="VDDD below 0.1 uA/V")
+    axes.axhline(5, color="grey", linestyle=":")
+    axes.set_ylim(bottom=0.1)
+    shift = axes.twinx()
+    shift.loglog(frequency, column("cal_state_pct_per_v"), color="tab:red", linestyle="--",
+                 label="VDDA in calibration (right)")
+    shift.set_ylabel("apparent fo shift (%/V)")
+    handles, labels = axes.get_legend_handles_labels()
+    more_handles, more_labels = shift.get_legend_handles_labels()
+    axes.legend(handles + more_handles, labels + more_labels, fontsize=8)
+    save(fig, out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", type=Path, help="q runs at codes 0, 64 and 127 (a signoff sim --out folder)")
     parser.add_argument("--bandwidths", type=Path, help="q runs at each BW setting")
     parser.add_argument("--trajectory", type=Path, help="trajectory.csv of a whole run")
     parser.add_argument("--thd", type=Path, help="thd.csv of the model's THD record")
+    parser.add_argument("--supply", type=Path, help="supply_rejection.csv of a psrr run")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
     if args.codes:
@@ -104,6 +129,8 @@ def main():
         trajectory_plot(args.trajectory, args.out / "calibration.png")
     if args.thd:
         thd_plot(args.thd, args.out / "thd_model.png")
+    if args.supply:
+        supply_plot(args.supply, args.out / "supply_rejection.png")
 
 
 if __name__ == "__main__":

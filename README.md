@@ -106,9 +106,12 @@ The project needs `signoff`, the sign-off tool installed on the design machines.
 of `signoff/aurtune.toml` at the three corners of `signoff/aurtune.limits.toml` and holds each figure
 to its limit. Only its last line, SIGNOFF PASS, is signed off. A row of the specification that is
 not met stands in `signoff/pending` with its reason, and while one stands the verdict is SIGNOFF
-OPEN. The same list names the project's own rows and blocks that are not built yet (today `psrr`,
-`centre_ripple`, `drift` and the layouts of the dac and the detector). `signoff` does not judge
-those, so `.ci/run` prints the list at its end.
+OPEN. The same list names the project's own rows and blocks that are not built yet (today `drift`
+and the layouts of the dac and the detector). `signoff` does not judge those, so `.ci/run` prints
+the list at its end. The supply rows `psrr` and `centre_ripple` are judged, and stand in the list
+while the references are rebuilt. To find where VDDA ripple enters, the `psrr_paths` bench (no row,
+so `signoff run` skips it) gives every block and every device of the bias block its own VDDA source
+and prints each one's share of both supply figures.
 
 ## Set-up
 
@@ -143,7 +146,7 @@ datasheet:
 |---|---|
 | `make crossings` | each block's shortest bench, then `whole`, at the crossings of the ranges |
 | `make replay-check` | `whole` against the mismatch replay on samples of a mismatch run |
-| `make records` | the model fitted at every corner and its long records (IREF, average, temperature, THD, calibration with the photodiode tone), the bandpass at three codes and four BW settings, and a `whole` calibration at tt |
+| `make records` | the model fitted at every corner and its long records (IREF, average, temperature, THD, calibration with the photodiode tone), the bandpass at three codes and four BW settings, a `whole` calibration and the supply rejection (`psrr`) at tt |
 | `make plots` | the datasheet's plots from those records |
 | `make flow` | the calibration logic through the kit's OpenROAD flow, printing its slack, routing violations, power and area |
 
