@@ -9,7 +9,6 @@ per volt of ripple. It takes the worst phase between ripple and tone, because th
 locked and only their magnitudes are compared.
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -27,6 +26,8 @@ CENTRE = measure.TARGET_HZ
 # nine points 0.25% apart, centred on 2.00 MHz, for the figures and the detector slope
 POINTS = "ac lin 9 1.98meg 2.02meg"
 SWEEP = "ac dec 10 100k 10meg"
+BP = "i(v.xbp.vsense)"
+PAIR = "v(xcore.rcal)-v(xcore.vload)"
 
 # every VDDA instance of the core and of the biquad, by the start of its name
 BLOCKS = [("xbias", "bias"), ("xup", "lsup"), ("xdac", "dac"), ("xinput", "input"), ("xhighpass", "highpass"),
@@ -108,10 +109,6 @@ def one_source(source, name, signals, sweep=True):
     if sweep:
         lines += [SWEEP, f"wrdata {name}_sweep.txt {signals}"]
     return "\n".join(lines + [f"alter {source} acmag=0"])
-
-
-BP = "i(v.xbp.vsense)"
-PAIR = "v(xcore.rcal)-v(xcore.vload)"
 
 
 def complex_columns(path, count):

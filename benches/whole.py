@@ -112,24 +112,25 @@ def arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ripple-mv", type=float, help="peak of a sine in series with VDDA from time zero")
     parser.add_argument("--ripple-mhz", type=float, help="its frequency")
-    parser.add_argument("--ripple-phase-deg", type=float, default=0.0, help="its phase at time zero")
+    parser.add_argument("--ripple-phase-deg", default="0",
+                        help="its phase at time zero, or a comma-separated list for one calibration each")
     args = parser.parse_args(argv)
     if (args.ripple_mv is None) != (args.ripple_mhz is None):
         parser.error("--ripple-mv and --ripple-mhz go together")
     if args.ripple_mhz is not None and not (args.ripple_mv > 0 and args.ripple_mhz > 0):
         parser.error("ripple amplitude and frequency must be positive")
+    try:
+        args.phases = [float(phase) for phase in args.ripple_phase_deg.split(",")]
+    except ValueError:
+        parser.error(f"phases not numbers: {args.ripple_phase_deg}")
+    if len(args.phases) > 1 and args.ripple_mv is None:
+        parser.error("several phases need a ripple")
     return args
 
 
-def main():
-    args = arguments()
-    settings = benchrun.corner()
-    if not COSIM.is_file():
-        raise BenchError(f"no {COSIM}: build the logic model with make")
-    folder = settings["dir"]
-
-    deck = transient_deck(settings, args.ripple_mv, args.ripple_mhz, args.ripple_phase_deg)
-    values = benchrun.figures(benchrun.run_ngspice(deck, folder, "transient"))
+def calibrate(settings, folder, ripple):
+    """One calibration transient and the AC runs at its code; the figures in the order they are printed."""
+    values = benchrun.figures(benchrun.run_ngspice(transient_deck(settings, *ripple), folder, "transient"))
     for name in ["cal_time_us", "power_mw", "power_vdda_mw", "power_vddd_mw", "highpass_settle_mv"] + [f"level{bit}" for bit in range(7)]:
         if name not in values:
             raise BenchError(f"transient printed no {name}")
@@ -142,7 +143,7 @@ def main():
     write_trajectory(folder, settings["vddd"])
 
     vce = measure.read_columns(folder / "vce.txt", 2 * len(NPN))
-    print(f"npn_vce_max_v = {vce[:, 1::2].max():.4f}")
+    figures = [("npn_vce_max_v", f"{vce[:, 1::2].max():.4f}")]
 
     errors = []
     for average in AVERAGES_UA:
@@ -150,16 +151,39 @@ def main():
         fo, quality = benchrun.bandpass(settings, code, average, run_folder, BW)
         errors.append(measure.error_pct(fo))
         label = f"{average:+.0f}".replace("+", "p").replace("-", "m")
-        print(f"fo_error_{label}ua_pct = {errors[-1]:.4f}")
-        print(f"q_{label}ua = {quality:.4f}")
+        figures += [(f"fo_error_{label}ua_pct", f"{errors[-1]:.4f}"), (f"q_{label}ua", f"{quality:.4f}")]
 
+    figures += [("code", code)] + [(name, f"{values[name]:.4f}") for name in
+                                   ["cal_time_us", "power_mw", "power_vdda_mw", "power_vddd_mw", "highpass_settle_mv"]]
+    worst = measure.worst_signed(errors)
+    return figures + [("fo_error_pct", f"{worst:.4f}")], code, worst
+
+
+def main():
+    args = arguments()
+    settings = benchrun.corner()
+    if not COSIM.is_file():
+        raise BenchError(f"no {COSIM}: build the logic model with make")
+    folder = settings["dir"]
+
+    if len(args.phases) == 1:
+        figures, _, _ = calibrate(settings, folder, (args.ripple_mv, args.ripple_mhz, args.phases[0]))
+        for name, value in figures:
+            print(f"{name} = {value}")
+        return
+
+    # one calibration a phase, judged on the worst
+    runs = []
+    for phase in args.phases:
+        label = f"{phase:g}".replace("-", "m").replace(".", "p")
+        _, code, error = calibrate(settings, folder / f"phase_{label}", (args.ripple_mv, args.ripple_mhz, phase))
+        print(f"code_phase{label} = {code}")
+        print(f"fo_error_phase{label}_pct = {error:.4f}")
+        runs.append((error, code, phase))
+    error, code, phase = max(runs, key=lambda run: abs(run[0]))
+    print(f"worst_phase_deg = {phase:g}")
     print(f"code = {code}")
-    print(f"cal_time_us = {values['cal_time_us']:.4f}")
-    print(f"power_mw = {values['power_mw']:.4f}")
-    print(f"power_vdda_mw = {values['power_vdda_mw']:.4f}")
-    print(f"power_vddd_mw = {values['power_vddd_mw']:.4f}")
-    print(f"highpass_settle_mv = {values['highpass_settle_mv']:.4f}")
-    print(f"fo_error_pct = {measure.worst_signed(errors):.4f}")
+    print(f"fo_error_pct = {error:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from measure import MeasureError, at_frequency, psrr_ua_per_v, shift_pct_per_v, 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import psrr
+import whole
 from benchrun import BenchError
 
 POINTS = np.linspace(1.98e6, 2.02e6, 9)
@@ -158,3 +159,26 @@ def test_split_refuses_an_unknown_block():
 def test_split_needs_the_named_subckt():
     with pytest.raises(BenchError):
         psrr.split_subckt(".subckt other a vdda\nR1 a vdda 1k\n.ends\n", "core", lambda _: (["vdda_r1"], None))
+
+
+# ripple in the whole bench
+
+
+def test_whole_supply_is_plain_without_ripple():
+    assert whole.supply(3.3) == "Vdda vdda 0 pwl(0 0 1u 3.3)"
+    args = whole.arguments([])
+    assert args.ripple_mv is None and args.phases == [0.0]
+
+
+def test_whole_ripple_is_in_series_with_vdda():
+    text = whole.supply(3.3, 10, 2.01, 180)
+    assert "Vripple vdda vdda_clean sin(0 10m 2.01meg 0 0 180)" in text
+    assert whole.arguments(["--ripple-mv", "10", "--ripple-mhz", "2.01", "--ripple-phase-deg", "0,90"]).phases == [0, 90]
+
+
+@pytest.mark.parametrize("argv", [["--ripple-mv", "10"], ["--ripple-mv", "-1", "--ripple-mhz", "2"],
+                                  ["--ripple-mv", "10", "--ripple-mhz", "2.01", "--ripple-phase-deg", "ninety"],
+                                  ["--ripple-phase-deg", "0,90"]])
+def test_whole_refuses_a_garbled_ripple(argv):
+    with pytest.raises(SystemExit):
+        whole.arguments(argv)
