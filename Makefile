@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup gmid cosim model test whole replay-check signoff crossings flow records plots clean
+.PHONY: all setup gmid cosim model test whole replay-check signoff crossings ripple-corners flow records plots clean
 all: setup gmid cosim model layout wells
 
 setup: build/setup.stamp
@@ -61,6 +61,11 @@ crossings: all
 	signoff sim signoff/crossings/crossings.toml cccii dac lsup detector highpass zcompliance q step startup loops \
 	  --corner $(CROSSINGS) --out build/crossings/short
 	signoff sim signoff/crossings/crossings.toml whole --corner $(CROSSINGS) --out build/crossings/whole
+
+# calibration under 10 mV of 2.01 MHz supply ripple at the two corners that CI leaves out, four phases each
+RIPPLE_RUN ?= build/ripple
+ripple-corners: all
+	signoff sim signoff/aurtune.toml whole_ripple --corner ss_cold,ff_hot --out $(RIPPLE_RUN)
 
 # the drawn CCCII+ cell and the two kit rules our script measures on it
 .PHONY: layout rules wells pair

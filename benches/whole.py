@@ -2,6 +2,7 @@
 """Whole aurtune circuit: calibration transient with the logic acting, then AC at the final code."""
 import argparse
 import os
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -173,10 +174,14 @@ def main():
         return
 
     # one calibration a phase, judged on the worst
+    # The phases run side by side, one single-threaded ngspice each, so the bench takes the time of one.
+    labels = [f"{phase:g}".replace("-", "m").replace(".", "p") for phase in args.phases]
+    with ThreadPoolExecutor(max_workers=len(args.phases)) as pool:
+        results = list(pool.map(lambda phase, label: calibrate(settings, folder / f"phase_{label}",
+                                                               (args.ripple_mv, args.ripple_mhz, phase)),
+                                args.phases, labels))
     runs = []
-    for phase in args.phases:
-        label = f"{phase:g}".replace("-", "m").replace(".", "p")
-        _, code, error = calibrate(settings, folder / f"phase_{label}", (args.ripple_mv, args.ripple_mhz, phase))
+    for phase, label, (_, code, error) in zip(args.phases, labels, results):
         print(f"code_phase{label} = {code}")
         print(f"fo_error_phase{label}_pct = {error:.4f}")
         runs.append((error, code, phase))
