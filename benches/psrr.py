@@ -28,6 +28,8 @@ POINTS = "ac lin 9 1.98meg 2.02meg"
 SWEEP = "ac dec 10 100k 10meg"
 BP = "i(v.xbp.vsense)"
 PAIR = "v(xcore.rcal)-v(xcore.vload)"
+# the load's sense resistor in series with its sense source (benches/fixture.spice, outload)
+SENSE_OHM = 100
 
 # every VDDA instance of the core and of the biquad, by the start of its name
 BLOCKS = [("xbias", "bias"), ("xup", "lsup"), ("xdac", "dac"), ("xinput", "input"), ("xhighpass", "highpass"),
@@ -299,8 +301,39 @@ def main():
         for row in zip(*columns):
             handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
 
+    noise(settings, code, folder / "noise", point(gain))
+
     if args.paths:
         paths_run(settings, code, folder, point(gain), slope)
+
+
+def noise(settings, code, folder, gain):
+    """Input-referred noise of the run-mode core from .noise, an estimate: at 2.00 MHz, and over 100 kHz to 10 MHz.
+
+    The output is the bandpass current through the load's 100 Ohm sense resistor. The band's total is
+    referred to the input through the bandpass gain at 2.00 MHz and compared with the 0.5 uA peak tone.
+    """
+    output = "v(xbp.mid,xbp.sense)"
+    for name, sweep in [("spot", "lin 9 1.98meg 2.02meg"), ("band", "dec 20 100k 10meg")]:
+        control = f"""noise {output} ipd {sweep}
+setplot noise1
+wrdata {name}_spectrum.txt inoise_spectrum
+setplot noise2
+let output_total = onoise_total
+echo "output_total = $&output_total"
+"""
+        text = benchrun.run_ngspice(core_deck(settings, code, False, f"aurtune run-mode noise, code {code}", control),
+                                    folder, name)
+        if name == "spot":
+            freq, density = measure.read_columns(folder / "spot_spectrum.txt", 2).T
+            print(f"input_noise_pa_rthz = {measure.at_frequency(freq, density, CENTRE) * 1e12:.4f}")
+        else:
+            values = benchrun.figures(text)
+            if "output_total" not in values:
+                raise BenchError("noise run printed no output_total")
+            referred = values["output_total"] / SENSE_OHM / abs(gain)
+            print(f"input_noise_band_na_rms = {referred * 1e9:.4f}")
+            print(f"tone_snr_db = {20 * np.log10(0.5e-6 / np.sqrt(2) / referred):.2f}")
 
 
 if __name__ == "__main__":
