@@ -331,9 +331,9 @@ echo "output_total = $&output_total"
             values = benchrun.figures(text)
             if "output_total" not in values:
                 raise BenchError("noise run printed no output_total")
-            referred = values["output_total"] / SENSE_OHM / abs(gain)
+            referred = measure.input_noise_a_rms(values["output_total"], SENSE_OHM, gain)
             print(f"input_noise_band_na_rms = {referred * 1e9:.4f}")
-            print(f"tone_snr_db = {20 * np.log10(0.5e-6 / np.sqrt(2) / referred):.2f}")
+            print(f"tone_snr_db = {measure.tone_snr_db(0.5e-6, referred):.2f}")
 
 
 if __name__ == "__main__":

@@ -182,3 +182,29 @@ def test_whole_ripple_is_in_series_with_vdda():
 def test_whole_refuses_a_garbled_ripple(argv):
     with pytest.raises(SystemExit):
         whole.arguments(argv)
+
+
+# noise referred to the input
+
+def test_noise_known_answer_and_gain():
+    # 1 uV across 100 Ohm is 10 nA at the output, 20 nA at the input through a gain of 0.5
+    assert measure.input_noise_a_rms(1e-6, 100, 0.5j) == pytest.approx(20e-9)
+    assert measure.input_noise_a_rms(1e-6, 100, 0.25) == pytest.approx(2 * measure.input_noise_a_rms(1e-6, 100, 0.5))
+
+
+def test_tone_snr_known_answer():
+    # a 0.5 uA peak sine is 0.354 uA rms, 20 dB above 35.4 nA rms
+    assert measure.tone_snr_db(0.5e-6, 0.5e-6 / np.sqrt(2) / 10) == pytest.approx(20.0)
+    assert measure.tone_snr_db(1e-6, 1e-8) == pytest.approx(measure.tone_snr_db(0.5e-6, 1e-8) + 6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 100, 1.0), (-1e-6, 100, 1.0), (1e-6, 0, 1.0), (1e-6, 100, 0.0)])
+def test_noise_garbled_input_fails(args):
+    with pytest.raises(MeasureError):
+        measure.input_noise_a_rms(*args)
+
+
+@pytest.mark.parametrize("args", [(0.0, 1e-8), (0.5e-6, 0.0), (0.5e-6, float("inf"))])
+def test_snr_garbled_input_fails(args):
+    with pytest.raises(MeasureError):
+        measure.tone_snr_db(*args)

@@ -172,6 +172,22 @@ def shift_pct_per_v(pair_per_v, slope, tone=TONE_FUNDAMENTAL_A):
     return np.abs(pair_per_v) / (abs(slope) * tone)
 
 
+def input_noise_a_rms(output_volts_rms, sense_ohm, gain):
+    """Output noise across the load's sense resistor, as input current through the gain at the centre."""
+    if not (np.isfinite(output_volts_rms) and output_volts_rms >= 0):
+        raise MeasureError(f"output noise {output_volts_rms} is not a finite rms value")
+    if sense_ohm <= 0 or not np.isfinite(gain) or abs(gain) == 0:
+        raise MeasureError("no sense resistor or no gain to refer the noise through")
+    return float(output_volts_rms / sense_ohm / abs(gain))
+
+
+def tone_snr_db(peak_a, noise_a_rms):
+    """Ratio of a sine's rms to an rms noise, in dB."""
+    if peak_a <= 0 or not (np.isfinite(noise_a_rms) and noise_a_rms > 0):
+        raise MeasureError("tone and noise must be positive")
+    return float(20 * np.log10(peak_a / np.sqrt(2) / noise_a_rms))
+
+
 def thd_pct(time, signal, fundamental, harmonics=9):
     """THD of the last whole periods of a transient, resampled evenly before the FFT."""
     time = np.asarray(time, dtype=float)
