@@ -66,16 +66,7 @@ Xbw1 bw1 0 logicdrive level=0
 Xcal cal 0 logicdrive level={settings['vddd']}
 Xdone done 0 logicdrive level=0
 {drives}
-
-* 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
-.options method=gear rshunt=1e11
-.control
-set num_threads=1
-set wr_singlescale
-{control}
-.endc
-.end
-"""
+""" + benchrun.control_block(control)
 
 
 IDLE_DETECTOR = """Xaz az 0 logicdrive level=0

@@ -93,16 +93,7 @@ Iprobe 0 xcore.n1 dc 0 ac 0
 
 * logic outputs held
 {drives}
-
-* 100 GOhm from every node to ground lets the operating point converge at -40 C, at 14 pA of error
-.options method=gear rshunt=1e11
-.control
-set num_threads=1
-set wr_singlescale
-{control}
-.endc
-.end
-"""
+""" + benchrun.control_block(control)
 
 
 def one_source(source, name, signals, sweep=True):

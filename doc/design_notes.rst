@@ -557,3 +557,61 @@ Patch                             Row           Caught by
 
 With the vote counter out of reset the logic bench itself passes, because Verilator starts every
 register at zero.
+
+Supply-independent references
+-----------------------------
+
+The landed bias block still takes its follower gate and VCN from rhigh strings across VDDA, so VREF
+carries half of the VDDA ripple. The ``psrr`` bench reads 277 µA/V referred to the input at tt
+(``signoff sim signoff/aurtune.toml psrr --corner tt``, 2026-12-25), and ``psrr_paths`` puts 94% of
+it on the gate's 0.62 pF to VDDA. The rows ``psrr`` and ``centre_ripple`` stay in
+``signoff/pending`` until a new reference lands. We built and simulated three versions of it on the
+schematic, on a branch outside the landed design, all at tt unless named. They share the
+following parts, which worked:
+
+- The follower gate is the drain of a PMOS copy of pbias feeding an NMOS replica at the followers'
+  density over a resistor of rppd, so VREF is the current times the resistor (1.20, 1.27 and 1.12 V
+  at tt, ss_cold and ff_hot in the first version; 3.0 to 3.6 V moves it about 36 mV through pbias
+  itself). VCN is a second
+  copy over a wide replica of the cells' cascode and a longer rppd string, so the collectors sit
+  about 0.35 V above X at code 127 at both resistor corners.
+- The followers' compensation capacitors go to VDDA rather than to their outputs. VDUMP and VLOAD
+  need 0.3 pF there to keep ``bias_loops`` at 0.089 (0.22 with 0.1 pF). VREF's output resistor is
+  50 kΩ, so its 5 pF pole sits at 0.64 MHz. The cells' Y inputs draw 0.1 to 0.6 µA through it.
+
+Ripple on the reference's own source was the main remaining path, found by AC runs of single nodes:
+
+- PMOS sources copying pbias with 80 µm of gate have about 25 fF of Cgd to nodes that do not follow
+  VDDA, which left pbias 1% off VDDA at 2 MHz and the gate at 2%, so VREF carried 0.55%. An RC from
+  pbias with 4 pF to VDDA only halved it, because the same Cgd loads that node. A PMOS diode of the
+  sources' own size at their current (20 µA from a cascoded iref copy) brought it to 0.3%.
+- A filter of 500 kΩ and 8 pF (pole 40 kHz) between that node and the follower gates, shorted while
+  holding, then gave psrr 0.61, 1.52 and 0.46 µA/V at tt, ss_cold and ff_hot, VREF 0.18, 0.32 and
+  0.17% of the ripple, and 4.8, 13.3 and 3.3% of fo per volt in the calibration state.
+
+Start-up is where every version failed. The three versions and how each ended:
+
+1. A tenth-resistance fast copy drove the gate while holding, and a comparator of the two taps with a
+   latch held ``hold`` low once it had fallen. The operating point failed at ss_cold with 3.6 V and in
+   the calibration state, because the latch gives the core two DC states.
+2. One 20 µA reference with 8 pF on its gate, and a ratio sense (a quarter of the replica against 80%
+   of a quarter of the source) that releases ``hold`` with no latch (psrr 1.42 µA/V and VREF 0.33% at
+   tt). The sense cannot be finer than about 80% without mismatch keeping ``hold`` high in some
+   parts, and at 80% the gate is still 240 mV short and settles with its 0.4 µs only after reset
+   release: N1 read 262 mV off its settled value at release (``startup``, 0.1 µs ramp). Four more
+   units of source, replica and resistor switched in while holding speed the node up five times to
+   the same level (1.3 mV apart in an operating point). N1 then read 34, 30 and 30 mV off at release
+   at tt, ss_cold and ff_hot with the 0.1 µs ramp and 49 and 61 mV at tt and ss_cold with the 3 µs
+   ramp, against the row's 20 mV.
+3. The own source diode and the filter above, first with the ratio sense, whose trip inverter read the
+   sense node's middle level as settled and let ``hold`` fall 0.2 µs after the ramp (N1 387 mV off),
+   then with a timer of 0.6 µs after the reference's own bias is up and a 100 kΩ filter. That left N1
+   68 mV off at release at ff_hot, because the bench ramps IREF with the supply and ``hold`` falls
+   while IREF is still rising. A second timer that kept the slice on after ``hold`` made the
+   operating point fail, and without it the operating point still failed at code 69 and in the
+   calibration state.
+
+The next attempt keeps the last version's supply paths and gives the start-up a reference level that
+does not wait on a time constant: the fast path must stay on until IREF and VDDA have stopped moving,
+and the operating point must have one solution with ``hold`` low. Each change runs ``startup`` at
+all three corners and ``psrr`` and ``loops`` at tt before anything else.

@@ -475,9 +475,11 @@ and are listed here with what will cover them. Figures marked CI come from ``sig
      - 2.00 MHz ripple on VDDA reached BP at 278 µA/V referred to the input at tt, because VREF
        follows half of VDDA through the follower gate string and C1 to C3 return to VSS.
      - high
-     - Not built yet. References that do not divide VDDA belong to the supply stage.
-     - Row ``psrr`` (at most 5 µA/V at every corner), listed in ``signoff/pending`` until the
-       stage is built.
+     - Not built yet. References that do not divide VDDA belong to the supply stage; three versions
+       were simulated outside the landed design (design notes, 'Supply-independent references').
+     - Row ``psrr`` (at most 5 µA/V at every corner), judged in CI and listed in
+       ``signoff/pending``: 277 µA/V at tt (``signoff sim signoff/aurtune.toml psrr --corner tt``,
+       2026-12-25).
    * - 19
      - A part calibrated at 27 C read +25.0% at −40 C and −14.4% at 85 C with its code held.
      - high
@@ -577,7 +579,8 @@ and are listed here with what will cover them. Figures marked CI come from ``sig
        IIN had no lines.
      - high
      - Not built yet, supply stage.
-     - ``psrr`` with VREF's share printed, in ``signoff/pending``.
+     - ``psrr`` prints VREF's share at the cells: 51% at tt on the landed design (same run), 0.18 to
+       0.32% on the third simulated reference.
    * - 31
      - A blend weighted by fo ∝ Io/(VTn·C) leaves about 4% of drift.
      - high
@@ -598,7 +601,8 @@ and are listed here with what will cover them. Figures marked CI come from ``sig
      - ``psrr`` in run mode alone misses the calibration.
      - medium
      - Not built yet, supply stage.
-     - ``psrr``'s calibration-state figure and ``centre_ripple``, in ``signoff/pending``.
+     - ``psrr``'s calibration-state figure (2612% of fo per volt at tt on the landed design) and the
+       row ``centre_ripple`` (``whole_ripple``, four phases at tt), both in ``signoff/pending``.
 
 Q budget
 --------
@@ -636,6 +640,108 @@ other devices of the loop.
      - 
      - −18.1% to +16.4% of ±20%
 
+
+Review of the supply stage
+--------------------------
+
+Finding 40 was measured on the built design before the supply stage. The rebuilt references are a
+change of architecture, so their plan was reviewed before they were built by one reviewer who had
+only the specification and the changed plan, by hand calculation (findings 41 to 51). The plan was
+then changed as the fix column says, and three versions were simulated outside the landed design
+(design notes, 'Supply-independent references'). None has landed, because each missed the start-up
+rows or lost its operating point, so every finding below is still open on the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - ``whole`` at tt with 10 mV of 2.01 MHz in series with VDDA decided every bit downward and ended at
+       code 0 and −45% (code 61 on a clean supply). The code depends on the ripple's phase at
+       power-up.
+     - high
+     - References that do not divide VDDA (not landed).
+     - Row ``centre_ripple``: ``whole_ripple`` calibrates from 0, 90, 180 and 270 degrees side by side
+       and takes the worst, at tt in CI, and ``make ripple-corners`` at ss_cold and ff_hot. In
+       ``signoff/pending``.
+   * - 41
+     - VCN built as a current times rppd on top of VREF's level exceeds VDDA at 3.0 V, ss, −40 C with
+       the resistor 10% high, leaving the npn collectors near saturation.
+     - high
+     - VREF lowered to about 1.2 V at tt, VCN's source without a cascode and its replica wide, so VCN
+       sits 0.18 V below VDDA there and the collectors 0.35 V above X at code 127 (operating point of
+       the first version).
+     - ``npn_vce`` in ``whole`` and ``startup`` once a version lands.
+   * - 42
+     - A source cascoded on vcp falls out of saturation at 3.0 V, and its output conductance then
+       passes ripple.
+     - medium
+     - Long-L sources without a cascode.
+     - ``psrr`` on the third version with its 500 kΩ filter: 0.61, 1.52 and 0.46 µA/V.
+   * - 43
+     - An RC-filtered source gate carries ripple through its capacitance to nodes that do not follow
+       VDDA.
+     - high
+     - Found larger than estimated: the sources' own Cgd left pbias 1% off VDDA. The sources take a
+       diode of their own size at their current.
+     - Single-node AC runs of the second and third versions (design notes).
+   * - 44
+     - A slow gate drifts after ``hold`` falls and moves the first decisions.
+     - high
+     - A start-up slice of four more source, replica and resistor units while holding, and a
+       filter shorted while holding. Not yet enough: N1 30 to 387 mV off at reset release over the
+       versions.
+     - ``startup`` prints the reference gate's distance and ``hold``'s fall at each ramp.
+   * - 45
+     - A grounded copy does not sense the replica.
+     - medium
+     - A ratio sense with its source on the tap, then a timer. Both released ``hold`` before IREF had
+       stopped ramping.
+     - ``startup`` (design notes, attempts 2 and 3).
+   * - 46
+     - The ``psrr`` limit alone does not protect ``centre_ripple``.
+     - medium
+     - ``centre_ripple`` is its own row, and ``psrr`` prints the calibration-state figure (3.3 to 13.3%
+       of fo per volt on the third version, at most 0.13% at 10 mV).
+     - ``centre_ripple``; the calibration-state figure.
+   * - 47
+     - Reference noise reaches the input unfiltered at 2 MHz.
+     - medium
+     - VREF's output resistor raised to 50 kΩ (pole 0.64 MHz) in the simulated versions.
+     - ``psrr`` prints the run-mode core's input-referred noise from ``.noise`` (an estimate).
+   * - 48
+     - The spread table left out rppd's temperature coefficient and IREF's tolerance.
+     - low
+     - Levels taken from operating points at the three corners and at 3.0 and 3.6 V.
+     - Design notes, first version's levels.
+   * - 49
+     - VDUMP and VLOAD were missing from the ripple budget.
+     - low
+     - They hang on the same filtered gate; their loops need 0.3 pF at the drive node.
+     - ``bias_loops`` (0.089 at tt on the versions with 0.3 pF).
+   * - 50
+     - The replica's density differed from the followers'.
+     - low
+     - Replica at the followers' 0.5 µA/µm.
+     - Operating points of each version.
+   * - 51
+     - The area was half the estimate.
+     - low
+     - Restated once a version lands; the third version adds about 19 pF of MIM.
+     - Area table, when built.
+
+Fo budget with supply ripple
+----------------------------
+
+10 mV of ripple at 2.01 MHz moves the lock by the calibration-state figure times 10 mV. On the
+landed design that is 26% of fo, so the fo budget does not hold on a supply with such ripple. On
+the third simulated reference it would be 0.05% at tt and 0.03 to 0.13% over the corners, which the
+budget's margin of 0.68% covers. The line enters the budget once a reference lands.
 
 Bench run times
 ---------------

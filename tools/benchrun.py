@@ -87,6 +87,20 @@ Rhalf half 0 1meg
 """
 
 
+def control_block(control):
+    """The options and control section that ends the core's static decks, around the analyses given."""
+    return f"""
+* 100 GOhm from every node to ground lets the operating point converge at -40 C and in some mismatch samples, at 14 pA of error
+.options method=gear rshunt=1e11
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+.endc
+.end
+"""
+
+
 def held_core(settings, code, cal, average_ua):
     """The core with its supplies and pin loads, the logic's outputs held: BW = 01, tone, clocks and done low."""
     vddd = settings["vddd"]
