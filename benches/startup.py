@@ -19,7 +19,9 @@ HOLD_US = 1.0
 AFTER_US = 1.5
 RESET_CODE = 64
 AVERAGE_UA = 2.0
-FILTER = ["xcore.n1", "xcore.n2", "xcore.vref"]
+# the filter nodes held at reset release, then the reference gate, which hold waits for
+FILTER = ["xcore.n1", "xcore.n2", "xcore.vref", "xcore.xbias.follower_gate"]
+HOLD = "xcore.hold"
 
 
 def label(ramp):
@@ -74,9 +76,11 @@ Xpd iin 0 photodiode average={AVERAGE_UA}u
 .control
 set num_threads=1
 option itl4=100
-save {' '.join(FILTER)} {' '.join(nodes)}
+save {' '.join(FILTER)} {HOLD} {' '.join(nodes)}
 tran 2n {release + AFTER_US}u
 wrdata filter.txt {' '.join(f"v({node})" for node in FILTER)}
+meas tran hold_fall when v({HOLD})={vdd / 2} fall=last
+echo "hold_fall = $&hold_fall"
 wrdata vce.txt {' '.join(f"v({collector})-v({emitter})" for collector, emitter in NPN)}
 .endc
 .end
@@ -94,7 +98,9 @@ def main():
     overshoots, vce_peaks = [], []
     for ramp in RAMPS_US:
         run_folder = folder / f"ramp_{label(ramp)}"
-        benchrun.run_ngspice(transient_deck(settings, ramp), run_folder, "transient")
+        values = benchrun.figures(benchrun.run_ngspice(transient_deck(settings, ramp), run_folder, "transient"))
+        if "hold_fall" not in values:
+            raise BenchError(f"hold never fell in the {ramp} us ramp")
         filter_nodes = measure.read_columns(run_folder / "filter.txt", 2 * len(FILTER))
         time = filter_nodes[:, 0]
         release = (ramp + HOLD_US) * 1e-6
@@ -105,6 +111,9 @@ def main():
         for index, node in enumerate(FILTER[:2]):
             offsets[node].append(abs(at_release[index] - settled[index]) * 1e3)
             print(f"{node.split('.')[-1]}_offset_{label(ramp)}_mv = {offsets[node][-1]:.3f}")
+        gate = FILTER.index("xcore.xbias.follower_gate")
+        print(f"gate_offset_{label(ramp)}_mv = {abs(at_release[gate] - settled[gate]) * 1e3:.3f}")
+        print(f"hold_fall_{label(ramp)}_us = {values['hold_fall'] * 1e6 - ramp:.3f}")
         vref = filter_nodes[time <= release, 2 * FILTER.index("xcore.vref") + 1]
         overshoots.append(max(0.0, (vref.max() - settled[FILTER.index("xcore.vref")]) * 1e3))
         vce = measure.read_columns(run_folder / "vce.txt", 2 * len(NPN))
