@@ -271,6 +271,115 @@ model. The logic's figure is the flow's power report of the routed block at 8 MH
 default activity (every input toggling 0.1 times a clock period), which overstates the run mode,
 where only the clock and the retiming flip-flops toggle.
 
+Supply rejection
+----------------
+
+The ``psrr`` bench holds the core at its centring code, the code whose run-mode fo lies nearest
+2.00 MHz, with +2 µA of photodiode average and the logic pins held at static levels. In run mode it
+puts an AC source on VDDA and then on VDDD, and it refers the bandpass current at 2.00 MHz to the
+input through the bandpass gain, so a figure in µA/V is the input current that would give the same
+output. In the calibration state it reads the VDDA ripple across the detector's input pair and
+divides it by the pair's change per % of fo for the calibration tone. That gives the apparent shift
+of fo per volt of ripple at the worst phase between ripple and tone. The figures come from
+``signoff sim signoff/aurtune.toml psrr --corner tt`` and ``--corner ss_cold,ff_hot`` on 2026-12-25,
+with schematic blocks and the extracted cccii.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 2.00 MHz
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDDA in run mode, referred to the input (own row ``psrr``, not met)
+     - 5 µA/V
+     - 277.3 µA/V
+     - 296.1 µA/V
+     - 261.6 µA/V
+   * - VREF ripple as a share of the VDDA ripple
+     -
+     - 50.8%
+     - 50.3%
+     - 51.5%
+   * - VDDD in run mode, referred to the input
+     -
+     - 3.3·10⁻¹⁰ µA/V
+     - 4.8·10⁻¹⁰ µA/V
+     - 2.9·10⁻¹⁰ µA/V
+   * - VDDA in the calibration state, apparent fo shift
+     -
+     - 2612% of fo/V
+     - 2824% of fo/V
+     - 2401% of fo/V
+   * - Centring code
+     -
+     - 61
+     - 55
+     - 62
+
+The centring code is found by AC runs, not by a calibration, so at ss_cold it sits one below the
+code that ``whole`` calibrates to in CI (56).
+
+.. image:: supply_rejection.png
+
+The plot gives the same figures at tt over 100 kHz to 10 MHz (``psrr`` at tt, 2026-12-25,
+schematic blocks with the extracted cccii). The dotted line is the row's 5 µA/V. The run-mode
+figure is lowest near 300 kHz (125 µA/V) and rises to 1300 µA/V at 10 MHz. The calibration-state
+figure peaks at 2.00 MHz, where the detector reads the tone. VDDD stays below 0.1 µA/V over the
+whole sweep.
+
+The ``whole_ripple`` bench calibrates the whole circuit with 10 mV peak of 2.01 MHz in series with
+VDDA from power-up, once for each of four phases of the ripple at time zero, and then measures fo at
+the calibrated code on a clean supply, worst of −2, 0 and +2 µA average. The run is
+``signoff sim signoff/aurtune.toml whole_ripple --corner tt`` on 2026-12-25, with schematic blocks and
+the extracted cccii. The clean-supply row is the ``whole`` bench in CI.
+
+==========================  ======  ============
+Ripple phase at power-up    Code    Centre error
+==========================  ======  ============
+0°                          63      +1.11%
+90°                         31      −22.06%
+180°                        0       −45.42%
+270°                        95      +23.48%
+No ripple (CI)              61      −0.40%
+==========================  ======  ============
+
+The 2.01 MHz ripple slips against the 2.00 MHz tone by only about 70° over the 19 µs of
+calibration, so each starting phase pushes nearly every decision the same way. The search then ends
+anywhere from code 0 to code 95, where the clean supply gives 61.
+
+The project's own rows ``psrr`` (at most 5 µA/V at every corner) and ``centre_ripple`` (within ±3%
+at tt, worst of the four phases) are not met yet, and both stand as pending in the sign-off. The
+landed bias block takes the follower gate of VREF from a resistor string across VDDA, so VREF
+carries half of the ripple into the filter. The gate's 0.62 pF to VDDA alone gives 94%
+of the run-mode figure (``signoff sim signoff/aurtune.toml psrr_paths --corner tt``, 2026-12-25). In
+calibration the same path reaches the detector, where 10 mV of ripple near 2 MHz looks like a shift
+of fo of about 26%, far more than the search can resolve. A reference that does not divide VDDA is
+being designed and is described in the design notes (section 'Supply-independent references'). It
+is not part of this issue. By the calibration-state figure, 1 mV of ripple near 2 MHz already gives
+an apparent shift of about 2.6%, so on this version VDDA must be far cleaner than that near 2 MHz
+while the part calibrates. That bound is derived from the AC figure and was not simulated.
+
+Noise
+-----
+
+The run-mode noise comes from ``.noise`` of the core at the centring code in the same ``psrr`` runs
+(2026-12-25, schematic blocks with the extracted cccii). ngspice has no periodic noise analysis, so the figures are estimates. The band figure is the
+output noise over 100 kHz to 10 MHz referred to the input through the bandpass gain at 2.00 MHz,
+and the signal-to-noise ratio compares it with the 0.5 µA peak tone.
+
+=================================================  =============  =============  =============
+Estimate, run mode                                 tt             ss_cold        ff_hot
+=================================================  =============  =============  =============
+Input-referred density at 2.00 MHz                 33.9 pA/√Hz    30.2 pA/√Hz    37.8 pA/√Hz
+Input-referred over 100 kHz to 10 MHz              93.3 nA rms    82.7 nA rms    104.0 nA rms
+Signal-to-noise ratio of a 0.5 µA peak tone        11.6 dB        12.6 dB        10.6 dB
+=================================================  =============  =============  =============
+
+The noise of the calibration itself, and its share of the fo budget, is the detector noise of one
+decision (section 'Detector noise').
+
 Detector noise
 --------------
 
@@ -403,4 +512,9 @@ Known limits
   recalibration while the link carries traffic is not part of this version.
 * Every block but the cccii is simulated from its schematic with estimated wire loads, and the area
   outside the cccii is an estimate.
-* The detector noise is an estimate from ``.noise``.
+* VDDA ripple near 2.00 MHz reaches the bandpass output at 262 to 296 µA/V referred to the input,
+  against the project's own 5 µA/V, and 10 mV of it during calibration moves the centre by up to
+  −45% at tt (section 'Supply rejection'). VREF follows half of VDDA through the bias block's
+  follower gate string. The rows ``psrr`` and ``centre_ripple`` are pending until the reference is
+  rebuilt.
+* The detector noise and the run-mode noise are estimates from ``.noise``.

@@ -48,6 +48,8 @@ the long records on the model.
 | Calibrated code | | 61 | 56 | 62 | whole |
 | Calibration time after reset release | 20 µs | 19.08 µs | 19.08 µs | 19.08 µs | whole |
 | Supply power, calibrated | 2.6 mW (tt) | 1.11 mW | 0.97 mW | 1.25 mW | whole |
+| VDDA ripple at 2.00 MHz referred to the input, run mode (own row, not met) | 5 µA/V | 277.3 µA/V | 296.1 µA/V | 261.6 µA/V | psrr |
+| Centre error after calibration under 10 mV of 2.01 MHz on VDDA, worst of four phases (own row, not met) | ±3% | −45.4% | | | whole_ripple |
 | Largest npn13G2 VCE over the run (own row) | 1.5 V | 0.844 V | 1.355 V | 0.965 V | whole |
 | Q at code 0, 64, 127, BW = 01 | 1.6 to 2.4 | 1.94, 1.97, 2.00 | 1.94, 1.99, 2.02 | 1.94, 1.96, 1.98 | q |
 | Q under mismatch, 20 samples at codes 0, 64, 127 (own row) | 1.6 to 2.4 | 1.73 to 2.20 | | | q |
@@ -66,6 +68,13 @@ the long records on the model.
 | Model against the transistors at the model's code | | +0.16% | +0.28% | +0.11% | model |
 | Model's code, transistor replay's code | | 61, 61 | 56, 56 | 61, 62 | model |
 | Model's code law against the dac, codes 0 to 127 (own row) | 0.5 LSB | 0.013 LSB | 0.020 LSB | 0.022 LSB | model_law |
+
+The two supply rows were not part of that CI run. They come from `signoff sim signoff/aurtune.toml psrr`
+at tt and then at ss_cold and ff_hot, and from `signoff sim signoff/aurtune.toml whole_ripple --corner tt`,
+all on 2026-12-25 with the extracted cccii and schematic blocks. VREF follows half of VDDA through the
+follower gate string of the bias block, so both rows stand in `signoff/pending` until the reference is
+rebuilt. The datasheet gives the per-phase codes, the calibration-state figure and the noise estimates
+(sections 'Supply rejection' and 'Noise').
 
 The logic has no corners of its own in this table. Its bench around the model (`logic`) runs 45
 calibrations and the Icarus sign decoder bench, and judges 358 checks with 0 failures. It
@@ -134,7 +143,9 @@ and our own measure of the well spacing) and then `signoff run` on every configu
 `signoff/`: `aurtune.toml` for the whole design and
 `cccii.toml` for the drawn cell, where DRC, LVS and the layout fault run. On a clean clone of
 commit 6b9243a it took 47.5 minutes on 8 cores, the eight planted faults included (18 minutes of
-it), and both configurations ended in SIGNOFF PASS.
+it), and both configurations ended in SIGNOFF PASS. Since then the project's supply rows `psrr` and
+`centre_ripple` are judged as well and are not met, so `aurtune.toml` ends in SIGNOFF OPEN with both
+in `signoff/pending`.
 Benches that hold no row are skipped by `signoff run`. Run one with
 `signoff sim signoff/aurtune.toml cccii --corner tt`, after `export PATH=$PWD/build/venv/bin:$PATH`,
 because the benches call python3.
@@ -145,6 +156,7 @@ datasheet:
 | Command | Does |
 |---|---|
 | `make crossings` | each block's shortest bench, then `whole`, at the crossings of the ranges |
+| `make ripple-corners` | `whole_ripple` (four calibrations under 10 mV of 2.01 MHz on VDDA) at ss_cold and ff_hot, the corners that CI leaves out |
 | `make replay-check` | `whole` against the mismatch replay on samples of a mismatch run |
 | `make records` | the model fitted at every corner and its long records (IREF, average, temperature, THD, calibration with the photodiode tone), the bandpass at three codes and four BW settings, a `whole` calibration and the supply rejection (`psrr`) at tt |
 | `make plots` | the datasheet's plots from those records |
