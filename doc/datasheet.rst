@@ -356,8 +356,8 @@ carries half of the ripple into the filter. The gate's 0.62 pF to VDDA alone giv
 of the run-mode figure (``signoff sim signoff/aurtune.toml psrr_paths --corner tt``, 2026-12-25). In
 calibration the same path reaches the detector, where 10 mV of ripple near 2 MHz looks like a shift
 of fo of about 26%, far more than the search can resolve. A reference that does not divide VDDA is
-being designed and is described in the design notes (section 'Supply-independent references'). It
-is not part of this issue. By the calibration-state figure, 1 mV of ripple near 2 MHz already gives
+being designed and is described in the design notes (section 'Supply-independent references').
+By the calibration-state figure, 1 mV of ripple near 2 MHz already gives
 an apparent shift of about 2.6%, so on this version VDDA must be far cleaner than that near 2 MHz
 while the part calibrates. That bound is derived from the AC figure and was not simulated.
 
@@ -365,9 +365,10 @@ Noise
 -----
 
 The run-mode noise comes from ``.noise`` of the core at the centring code in the same ``psrr`` runs
-(2026-12-25, schematic blocks with the extracted cccii). ngspice has no periodic noise analysis, so the figures are estimates. The band figure is the
-output noise over 100 kHz to 10 MHz referred to the input through the bandpass gain at 2.00 MHz,
-and the signal-to-noise ratio compares it with the 0.5 µA peak tone.
+(2026-12-25, schematic blocks with the extracted cccii). ngspice has no periodic noise analysis, so
+the figures are estimates. The band figure is the output noise over 100 kHz to 10 MHz referred to
+the input through the bandpass gain at 2.00 MHz, and the signal-to-noise ratio compares it with the
+0.5 µA peak tone.
 
 =================================================  =============  =============  =============
 Estimate, run mode                                 tt             ss_cold        ff_hot
