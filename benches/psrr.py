@@ -23,8 +23,9 @@ from benchrun import CODE_BITS, ROOT, BenchError
 AVERAGE_UA = 2.0
 CODE_EXPONENT = 0.89
 CENTRE = measure.TARGET_HZ
-# nine points 0.25% apart, centred on 2.00 MHz, for the figures and the detector slope
-POINTS = "ac lin 9 1.98meg 2.02meg"
+# nine points 0.25% apart, centred on 2.00 MHz, for the figures, the detector slope and the spot noise
+SPAN = "lin 9 1.98meg 2.02meg"
+POINTS = f"ac {SPAN}"
 SWEEP = "ac dec 10 100k 10meg"
 BP = "i(v.xbp.vsense)"
 PAIR = "v(xcore.rcal)-v(xcore.vload)"
@@ -305,7 +306,7 @@ def noise(settings, code, folder, gain):
     referred to the input through the bandpass gain at 2.00 MHz and compared with the 0.5 uA peak tone.
     """
     output = "v(xbp.mid,xbp.sense)"
-    for name, sweep in [("spot", "lin 9 1.98meg 2.02meg"), ("band", "dec 20 100k 10meg")]:
+    for name, sweep in [("spot", SPAN), ("band", "dec 20 100k 10meg")]:
         control = f"""noise {output} ipd {sweep}
 setplot noise1
 wrdata {name}_spectrum.txt inoise_spectrum

@@ -2,8 +2,8 @@
 """Whole aurtune circuit: calibration transient with the logic acting, then AC at the final code."""
 import argparse
 import os
-from concurrent.futures import ThreadPoolExecutor
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -180,13 +180,13 @@ def main():
         results = list(pool.map(lambda phase, label: calibrate(settings, folder / f"phase_{label}",
                                                                (args.ripple_mv, args.ripple_mhz, phase)),
                                 args.phases, labels))
-    runs = []
-    for phase, label, (_, code, error) in zip(args.phases, labels, results):
+    for label, (_, code, error) in zip(labels, results):
         print(f"code_phase{label} = {code}")
         print(f"fo_error_phase{label}_pct = {error:.4f}")
-        runs.append((error, code, phase))
-    error, code, phase = max(runs, key=lambda run: abs(run[0]))
-    print(f"worst_phase_deg = {phase:g}")
+    errors = [error for _, _, error in results]
+    worst = errors.index(measure.worst_signed(errors))
+    _, code, error = results[worst]
+    print(f"worst_phase_deg = {args.phases[worst]:g}")
     print(f"code = {code}")
     print(f"fo_error_pct = {error:.4f}")
 

@@ -566,7 +566,10 @@ carries half of the VDDA ripple. The ``psrr`` bench reads 277 µA/V referred to 
 (``signoff sim signoff/aurtune.toml psrr --corner tt``, 2026-12-25), and ``psrr_paths`` puts 94% of
 it on the gate's 0.62 pF to VDDA. The rows ``psrr`` and ``centre_ripple`` stay in
 ``signoff/pending`` until a new reference lands. We built and simulated three versions of it on the
-schematic, on a branch outside the landed design, all at tt unless named. They share the
+schematic, on a branch outside the landed design, all at tt unless named. The figures below come from
+``signoff sim signoff/aurtune.toml startup``, ``psrr``, ``loops`` and ``psrr_paths`` runs one corner at a
+time, and from operating-point and AC decks of our own written into those runs' folders, on
+2026-12-25. Neither the branch nor its decks are kept. They share the
 following parts, which worked:
 
 - The follower gate is the drain of a PMOS copy of pbias feeding an NMOS replica at the followers'
@@ -615,3 +618,19 @@ The next attempt keeps the last version's supply paths and gives the start-up a 
 does not wait on a time constant: the fast path must stay on until IREF and VDDA have stopped moving,
 and the operating point must have one solution with ``hold`` low. Each change runs ``startup`` at
 all three corners and ``psrr`` and ``loops`` at tt before anything else.
+
+The supply benches' measurements are tested in ``tests/test_supply.py``. Each case below was planted
+by hand in a copy of the project on 2026-12-25 and caught by that file (``pytest -q
+tests/test_supply.py``), and none of the patches is kept:
+
+==============================================================  ==========================
+Planted slip                                                    Caught
+==============================================================  ==========================
+``psrr_ua_per_v`` multiplies by the gain instead of dividing    6 cases fail
+``shift_pct_per_v`` leaves out the tone's amplitude             1 case fails
+``input_noise_a_rms`` leaves out the gain                       1 case fails
+``whole_ripple`` takes the largest error, not the largest size  2 cases fail
+==============================================================  ==========================
+
+The rows ``psrr`` and ``centre_ripple`` are shown failing by the landed design itself, whose
+VREF divides VDDA (``.ci/run`` on a clean clone of commit 276c90a: 261.6 to 296.1 µA/V and −45.4%).

@@ -208,3 +208,22 @@ def test_noise_garbled_input_fails(args):
 def test_snr_garbled_input_fails(args):
     with pytest.raises(MeasureError):
         measure.tone_snr_db(*args)
+
+
+# the ripple bench's worst phase
+
+@pytest.mark.parametrize("errors, phase, worst", [([1.1, -22.0, -45.4, 23.5], "180", -45.4),
+                                                  ([23.5, -45.4, -22.0, 1.1], "90", -45.4),
+                                                  ([0.5, -0.2, 0.7, -0.6], "180", 0.7)])
+def test_whole_ripple_reports_the_worst_phase(monkeypatch, capsys, tmp_path, errors, phase, worst):
+    table = dict(zip([0.0, 90.0, 180.0, 270.0], errors))
+    monkeypatch.setattr(whole, "calibrate", lambda settings, folder, ripple: ([], int(ripple[2]), table[ripple[2]]))
+    monkeypatch.setattr(whole.benchrun, "corner", lambda: {"dir": tmp_path})
+    monkeypatch.setattr(whole, "COSIM", Path(__file__))
+    monkeypatch.setattr(sys, "argv", ["whole.py", "--ripple-mv", "10", "--ripple-mhz", "2.01",
+                                      "--ripple-phase-deg", "0,90,180,270"])
+    whole.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["worst_phase_deg"] == phase
+    assert float(printed["fo_error_pct"]) == pytest.approx(worst)
+    assert printed["code"] == phase
