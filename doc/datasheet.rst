@@ -14,7 +14,7 @@ and highpass outputs. Every cell is a mixed translinear conveyor (an npn13G2 pai
 weak-inversion PMOS pair in the loop), so its X resistance falls as 1/Io and one 7-bit current DAC
 moves the centre without moving Q. A 2-bit pin sets the bandwidth.
 
-This issue of the datasheet is dated 2026-12-25. Each figure names the run that made it, and
+This issue of the datasheet is dated 2026-12-26. Each figure names the run that made it, and
 whether it comes from the model, the schematic or the extracted cccii.
 
 Block diagram
@@ -99,7 +99,10 @@ clocks of CLK:
    steered onto the filter.
 
 During calibration the bandwidth is held at BW = 01 whatever the pins say, so the BW pins do not
-move the lock point. A reset during calibration restarts it from the MSB trial.
+move the lock point. A reset during calibration restarts it from the MSB trial. With the code held
+after CAL_DONE the centre follows VDDA, by about +8% from 3.0 to 3.6 V at ss and −40 °C (the ss rows
+of section 'Uncalibrated centre and code range'), so VDDA must have settled at its operating level
+before RST_N rises, and a part whose VDDA moves afterwards must be recalibrated (RST_N pulsed).
 
 Results
 -------
@@ -368,7 +371,8 @@ The run-mode noise comes from ``.noise`` of the core at the centring code in the
 (2026-12-25, schematic blocks with the extracted cccii). ngspice has no periodic noise analysis, so
 the figures are estimates. The band figure is the output noise over 100 kHz to 10 MHz referred to
 the input through the bandpass gain at 2.00 MHz, and the signal-to-noise ratio compares it with the
-0.5 µA peak tone.
+0.5 µA peak tone. The figures include the thermal noise of the output load's 100 Ω sense resistor,
+which the bench reads as bandpass current, so they overstate the part's own noise.
 
 =================================================  =============  =============  =============
 Estimate, run mode                                 tt             ss_cold        ff_hot
@@ -511,6 +515,10 @@ Known limits
   It is printed and gates nothing.
 * The centre tracks temperature after calibration (section 'Long records on the model'). Background
   recalibration while the link carries traffic is not part of this version.
+* The centre also tracks VDDA after calibration. At ss and −40 °C, code 64 gives 2.130 MHz at 3.0 V
+  and 2.307 MHz at 3.6 V, about +8% (section 'Uncalibrated centre and code range'). VDDA must have
+  settled at its operating level before RST_N rises, and a part whose VDDA moves within its range
+  afterwards must be recalibrated (RST_N pulsed).
 * Every block but the cccii is simulated from its schematic with estimated wire loads, and the area
   outside the cccii is an estimate.
 * VDDA ripple near 2.00 MHz reaches the bandpass output at 262 to 296 µA/V referred to the input,
