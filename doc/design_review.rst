@@ -604,11 +604,11 @@ and are listed here with what will cover them. Figures marked CI come from ``sig
      - ``psrr``'s calibration-state figure (2612% of fo per volt at tt on the landed design) and the
        row ``centre_ripple`` (``whole_ripple``, four phases at tt), both in ``signoff/pending``.
    * - 35
-     - Code held, VDDA from 3.0 to 3.6 V moved the centre +8% at ss, −40 °C, which the datasheet
-       omitted.
+     - Code held, VDDA from 3.0 to 3.6 V moved the centre about +8% at ss, −40 °C, unstated in
+       the datasheet.
      - medium
-     - The datasheet asks for settled VDDA before RST_N rises, and recalibration after VDDA moves.
-     - ``q`` at code 64.
+     - Datasheet asks for settled VDDA before RST_N rises, and recalibration after VDDA moves.
+     - ``q`` (CI, crossings).
 
 Q budget
 --------
